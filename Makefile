@@ -1,0 +1,39 @@
+# Pixel front-end build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := fe_input fe_disc fe_bias fe_outbuf
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIG := signoff/frontend.toml
+
+.PHONY: all frame netlists views pytest signoff test clean
+
+all: frame
+
+# one frame in each mode at tt, with decisions and power
+frame: views
+	signoff sim $(CONFIG) frame --corner tt | grep -E '^(frame|  *(hit|latch_pct|pixel_nw|idle_na|droop_mv) *=)|fast|slow|==|charge' || true
+
+views: netlists seq-phases seq-cosim
+
+netlists: $(NETLISTS)
+
+# netlist one xschem leaf as a plain subcircuit
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+include mk/sequencer.mk
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: views
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

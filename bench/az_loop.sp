@@ -1,0 +1,69 @@
+* Auto-zero loop gain, broken at fb
+
+.include levels.inc
+.include ../spice/fe_core.spice
+.include ../build/netlist/fe_bias.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+.param fast=1
+.param inject_volts=1 inject_amps=0
+.option gmin=1e-15
+
+* supplies and references
+vsupply vdd 0 {vdd}
+vref1 vref1 0 {vref1_level}
+vref2 vref2 0 {vref1_level+dvref}
+
+* auto-zero state: bias, follower and inverter 1 on, az closed, in parked at vref2
+vbias bias 0 {vdd}
+vfol fol 0 {vdd}
+vfast fast 0 {vdd*fast}
+vrst rst 0 0
+vthr thr 0 {vdd}
+vaz az 0 {vdd}
+vaz_n az_n 0 0
+vlat lat 0 0
+vlat_n lat_n 0 {vdd}
+vhold hold 0 0
+vhold_n hold_n 0 {vdd}
+csensor in 0 5f
+
+* the core of fe_core, with fb taken out to the probe
+xbias vdd 0 vref1 bias fast vbp fe_bias
+xinput vdd 0 in vref1 vref2 rst thr fol fast fol_out fe_input
+xcap disc_in fol_out sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 MF=1
+xdisc vdd 0 disc_in out fb vbp az az_n lat lat_n hold hold_n fe_disc
+cwire_in in 0 0.4f
+cwire_fol fol_out 0 0.5f
+cwire_disc disc_in 0 0.3f
+cwire_out out 0 0.5f
+cwire_vbp vbp 0 2f
+
+* Middlebrook probe: voltage run, then current run
+vprobe disc_in fb dc 0 ac {inject_volts}
+iprobe 0 fb dc 0 ac {inject_amps}
+
+.control
+set num_threads=1
+ac dec 40 1k 10g
+let tv = -v(fb)/v(disc_in)
+
+alterparam inject_volts=0
+alterparam inject_amps=1
+reset
+ac dec 40 1k 10g
+let into_disc = -i(vprobe)
+let ti = (1 - into_disc)/into_disc
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = vdb(loop)
+let loop_deg = cph(loop)*180/pi
+
+* read the margin at unity gain
+meas ac dc_gain_db find loop_db at=1k
+meas ac unity_hz when loop_db=0 fall=1
+meas ac unity_deg find loop_deg when loop_db=0 fall=1
+let margin = 180 + unity_deg
+print margin
+echo "phase_margin_deg = $&margin"
+.endc
+.end

@@ -1,0 +1,107 @@
+// Sequencer phase edges
+
+`timescale 1ns / 1ps
+
+module seq_edges_tb;
+
+  localparam realtime CLOCK_PERIOD = 250ns;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        frame_start = 1'b0;
+  logic        speed = 1'b0;
+  logic [10:0] phases;
+  logic [10:0] previous;
+  logic        recording = 1'b0;
+  realtime     start_time;
+  string       mode;
+
+  seq_cosim dut (
+    .controls ({speed, frame_start, rst_n, clk}),
+    .phases   (phases)
+  );
+
+  function automatic string phase_name(input int index);
+    case (index)
+      0:  return "bias";
+      1:  return "fol";
+      2:  return "az";
+      3:  return "az_n";
+      4:  return "rst";
+      5:  return "thr";
+      6:  return "lat";
+      7:  return "lat_n";
+      8:  return "hold";
+      9:  return "hold_n";
+      default: return "fast";
+    endcase
+  endfunction
+
+  function automatic string levels(input logic [10:0] state);
+    string text;
+    text = "";
+    for (int index = 0; index < 11; index++)
+      text = {text, $sformatf(" %s=%b", phase_name(index), state[index])};
+    return text;
+  endfunction
+
+  // Print every output change of a recorded read
+  always @(phases) begin
+    if (recording) begin
+      for (int index = 0; index < 11; index++)
+        if (phases[index] !== previous[index])
+          $display("edge %s %s %b %0.3f", mode, phase_name(index), phases[index],
+                   $realtime - start_time);
+    end
+    previous = phases;
+  end
+
+  // Run one read window
+  // frame_start is raised before the first clock and lowered after the last
+  // one, and the clock idles low between windows.
+  task automatic read_window(input string name, input logic fast_read, input int clocks,
+                             input logic record);
+    speed = fast_read;
+    #(CLOCK_PERIOD);
+    frame_start = 1'b1;
+    #(CLOCK_PERIOD);
+    mode = name;
+    start_time = $realtime;
+    if (record)
+      $display("read %s start %0.3f%s", name, start_time, levels(phases));
+    else
+      $display("setup %s start %0.3f", name, start_time);
+    recording = record;
+    repeat (clocks) begin
+      clk = 1'b1;
+      #(CLOCK_PERIOD / 2);
+      clk = 1'b0;
+      #(CLOCK_PERIOD / 2);
+    end
+    #(CLOCK_PERIOD);
+    recording = 1'b0;
+    frame_start = 1'b0;
+    #(4 * CLOCK_PERIOD);
+  endtask
+
+  // Pulse the asynchronous reset
+  task automatic reset_pulse(input logic show);
+    #(CLOCK_PERIOD / 2);
+    rst_n = 1'b0;
+    #(CLOCK_PERIOD / 2);
+    if (show)
+      $display("reset%s", levels(phases));
+    rst_n = 1'b1;
+  endtask
+
+  // Record each mode's read from the reset state, which holds thr high, so
+  // the edges show what the first read after reset does
+  initial begin
+    reset_pulse(1'b1);
+    read_window("fast", 1'b1, 8, 1'b1);
+    reset_pulse(1'b0);
+    read_window("slow", 1'b0, 32, 1'b1);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,129 @@
+Design review findings
+======================
+
+The plan of the pixel front-end was reviewed before any circuit existed, and a
+second reading of the plan and its requirements followed. Each finding below is
+stated in the project's words, with the change it led to and the row or run
+that now covers it. A finding whose part is not built yet is pending, and the
+reason is given. Every row named here is in ``signoff/frontend.toml`` or its
+included limits, and ``signoff/pending`` lists what is still open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - change
+     - covered by
+   * - R1
+     - Inverter 1 starved on both sides holds a fixed stack current, so in
+       auto-zero it settles on its output conductance. The loop is slow, its
+       level depends on mismatch, and a residual with the sign of the last bit
+       survives to the next decision.
+     - Inverter 1 is starved on the PMOS side only, with the NMOS source on
+       vss. The auto-zero level is one NMOS Vgs and the loop uses its gm.
+     - Rows az_residual (history bench, level at az off after a hit read
+       against after an empty read, both modes, every corner),
+       threshold_history (threshold after a 2 fC frame against after an empty
+       frame) and threshold_sigma. The function bench runs frames of 2, 0,
+       0.4, 0, 10 and 0 fC in that order in both modes.
+   * - R2
+     - ngspice puts gmin across every junction, and the default 1e-12 S drains
+       the input node by 0.34 fC in 200 us, which would read as a hit or be
+       tuned away with dvref.
+     - Every deck that holds charge sets gmin to 1e-15.
+     - Row hold_droop (frame bench, droop of in over a 200 us frame with zero
+       charge, follower on at both ends, every corner) and no_hit. The droop at
+       ff_hot is larger than at tt in the results table.
+   * - R3
+     - With no switch in series with the bias leg, the vref1-gated unit
+       conducted between reads, 180 nW against the 100 nW limit.
+     - A bias switch in series with each leg and a fol switch in series with
+       each copy of the unit in the follower's current source.
+     - Rows power_fast, power_slow and idle_current (average vdd current
+       between reads, every corner, both modes).
+   * - R4
+     - One lat edge both enabled a full inverter 2 and bypassed inverter 1's
+       starving device, so a drive race decided the bit and the trip point
+       offset entered the threshold.
+     - Inverter 2 is a starved copy of inverter 1 on the same vbp, enabled by
+       lat. Both headers are bypassed by hold two half-slots later.
+     - Rows threshold (every corner, both modes), threshold_sigma and latch.
+   * - R5
+     - disc_in floats from az off to lat on, and leakage of a disabled
+       inverter 2 lowers the threshold, worst in slow mode at ff_hot.
+     - Inverter 2's NMOS enable is a stack of two devices, and its PMOS enable
+       and bypass are long devices.
+     - Row threshold at ff_hot in slow mode. The separate drift bench with az
+       and lat off is pending (drift_bench), as it comes with the corner work.
+   * - R6
+     - The sequencer sampled frame_start as a level, so a held frame_start
+       re-armed a read that froze biased when the clock stopped. A missing
+       clock left the bias on, and a reset in the middle of a read left the
+       input at vref1.
+     - A read starts on the first clock edge that sees a new frame_start, the
+       read length comes from the speed registered at that edge, and reset
+       forces idle with thr high. The first read after reset is a set-up
+       read.
+     - Row sequencer_rearm (frame_start held across clock windows in both
+       modes, and held across two windows). The self-checking bench with extra
+       and missing clocks, late frame_start, a speed flip and rst_n at each
+       half-slot is pending (sequencer_bench, sequencer_reset).
+   * - R7
+     - The threshold budget added to more than the window, the droop only
+       lowers the threshold, and a leakage bound was written in the wrong
+       unit.
+     - The nominal is aimed at 0.26 fC with a droop line of 0.03 fC.
+     - Row threshold at ff_hot in both modes with 200 us frames. The model's
+       leakage term is pending (model).
+   * - R8
+     - A chain of two mirrors charged two nodes in series from 40 nA at
+       ss_cold, so the bias came up late in the read.
+     - The follower's current source copies the vref1-gated unit directly,
+       and only vbp has to settle.
+     - Rows latch and threshold at ss_cold in both modes. The vbp start-up
+       bench is pending (vbp_startup_bench).
+   * - R9
+     - The noise estimate lands at the 60 e- stretch row once the follower's
+       gain is counted.
+     - Gains and noise terms are to come from block simulations.
+     - Pending (model): the noise row needs the model.
+   * - R10
+     - Running threshold_sigma at every corner would cost about an hour of
+       CPU.
+     - The 20 seeds run at tt in CI, and at ss_cold and ff_hot by a make
+       target outside CI.
+     - The make target is pending (mismatch_corners). CI time is in the
+       README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - change
+     - covered by
+   * - S1
+     - No bench runs the extracted core, so the hit and latch rows can pass
+       on the schematic while extra layout capacitance on the input node moves
+       the threshold past 0.4 fC.
+     - Rule for the drawn core: fe_core gets a configuration of kind analog
+       with DRC, LVS and extraction, and the frame, threshold and function
+       decks simulate the extracted core inside fe_pixel.
+     - Pending (core_layout). Every transistor row is met on the schematic
+       only until then.
+   * - S2
+     - With a gated clock, a frame_start that spans the whole read window is
+       never seen low by a clock edge, so only the first read starts.
+     - The sequencer's request flop is clocked by frame_start itself, so a
+       low between windows re-arms it with no clock running.
+     - Row sequencer_rearm. The frame and function benches also hold
+       frame_start high across each whole window.

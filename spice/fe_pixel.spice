@@ -1,0 +1,15 @@
+* Pixel front-end
+
+.include fe_core.spice
+.include ../build/netlist/fe_bias.spice
+.include ../build/netlist/fe_outbuf.spice
+
+.subckt fe_pixel vdd vss in vref1 vref2 bias fol az az_n rst thr lat lat_n hold hold_n fast hit
+xcore vdd vss in vref1 vref2 rst thr fol fast vbp az az_n lat lat_n hold hold_n out fe_core
+xbias vdd vss vref1 bias fast vbp fe_bias
+xoutbuf vdd vss out hold_n hit fe_outbuf
+
+* estimated wire loads outside the core
+cwire_vbp vbp vss 2f
+cwire_outbuf out vss 1f
+.ends fe_pixel

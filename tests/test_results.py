@@ -1,0 +1,78 @@
+# Results table tests
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import results  # noqa: E402
+
+
+def write(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def config(tmp_path):
+    write(tmp_path, "limits.toml", """
+[[spec]]
+name = "threshold"
+figure = "threshold.qthr_fc"
+min = 0.15
+max = 0.35
+unit = "fC"
+
+[[spec]]
+name = "power_fast"
+figure = "frame.pixel_nw"
+max = 100
+unit = "nW"
+""")
+    return write(tmp_path, "top.toml", 'include = "limits.toml"\n')
+
+
+def test_worst_value_per_corner(tmp_path, config):
+    print("table from a known run")
+    values = write(tmp_path, "values.csv", "\n".join([
+        "row,where,value,unit,netlist",
+        "threshold,tt fast=1 frame_us=200,0.26,fC,configured",
+        "threshold,tt fast=0 frame_us=200,0.33,fC,configured",
+        "threshold,ss_cold fast=1 frame_us=200,0.17,fC,configured",
+        "threshold,ff_hot fast=1 frame_us=200,0.40,fC,configured",
+        "power_fast,tt fast=1 frame_us=100 charge_fc=0,12.5,nW,configured",
+    ]) + "\n")
+    text = results.table(results.read_rows(config, tmp_path), results.read_values(values), "the CI run")
+    lines = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[1:-1]] for line in text.splitlines()[2:]}
+    assert lines["threshold"][3:6] == ["0.33", "0.17", "0.4 (unmet)"]
+    assert lines["threshold"][2] == "0.15 to 0.35 fC"
+    assert lines["power_fast"][3] == "12.5"
+    assert lines["power_fast"][4] == ""
+    assert lines["power_fast"][6] == "schematic"
+
+
+def test_row_not_run(tmp_path, config):
+    values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\n")
+    text = results.table(results.read_rows(config, tmp_path), results.read_values(values), "the CI run")
+    assert "| threshold | threshold.qthr_fc | 0.15 to 0.35 fC |  |  |  |  | not run |" in text
+
+
+def test_garbled_value_fails(tmp_path, config):
+    print("a value that is no number must stop the table")
+    values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\nthreshold,tt fast=1,0.2x,fC,configured\n")
+    with pytest.raises(results.ResultsError, match="not a number"):
+        results.read_values(values)
+
+
+def test_unknown_corner_fails(tmp_path):
+    values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\nthreshold,slow_hot fast=1,0.2,fC,configured\n")
+    with pytest.raises(results.ResultsError, match="corner"):
+        results.read_values(values)
+
+
+def test_wrong_columns_fail(tmp_path, config):
+    values = write(tmp_path, "values.csv", "name,value\nthreshold,0.2\n")
+    with pytest.raises(results.ResultsError, match="columns"):
+        results.read_values(values)

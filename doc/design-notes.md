@@ -1,0 +1,31 @@
+# Design notes
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the sources.
+
+## Circuit
+
+**Thin-oxide bias unit.** A plain nfet_01v8 with its gate on vref1 (0.80 V) reaches 25 nA only at about 112 um of length, beyond the kit's longest bin (20 um), and the ss model fails above 19.5 um. A 7 x 16 um stack gave the right current, but its channel charge (about 23 fC) left through the drain when the series switch closed, so the sink ran three times high at 125 ns and settled only after 1.7 us at ss_cold. The unit is now a thick-oxide nfet_g5v0d10v5 (1.26/5.4) over an nfet_01v8 (0.42/12) that degenerates its source, both gates on vref1. It turns on within tens of nanoseconds. The price is a wider spread over corners (0.34x at ss_cold, 2.6x at ff_hot, against 0.4x and 1.5x in the plan).
+
+**Slow vbp.** With vbp held at vdd between reads, the PMOS diode had to slew about 1 V on 35 nA, and vbp was still at 1.29 V 500 ns into a slow read at ss_cold. A local inverter on bias now kicks vbp down through an 18 fF MIM when bias rises.
+
+**fol_out drift between reads.** fol_out floats up by about 0.3 V while the follower is off, and the current source took 595 ns to pull it back at ss_cold in slow mode. A small NMOS on a local fol_n node now takes channel charge out of fol_out when fol rises (251 ns). Moving the series switches to the source side of the units made it worse (363 ns) and was dropped.
+
+**Droop of in.** With separate drains for the reset and threshold switches the droop of in over 200 us was 4.5 mV at ff_hot, just under the 4.6 mV bound. The two switches now share the drain on in, which halves its junction (1.8 mV).
+
+## Sequencer
+
+**Reset and threshold switches on together.** Reset parks thr high, and the first read after reset left it high until half-slot 14, so rst rose at half-slot 6 with thr still on. vref2 drove about 2.7 uA into vref1 through the two switches for a half-slot (0.34 pC). Half-slot 0 now clears thr, so the set-up read keeps the rst and thr non-overlap like every other read, and the phase files take the set-up read's edges from a read that starts in the reset state.
+
+**Reset in Icarus.** With rst_n initialised to 0 there is no falling edge, so every flop stayed unknown. The testbenches drive rst_n from 1 to 0.
+
+**Re-arm flop.** A flop with an asynchronous reset and an asynchronous set is refused by Yosys's read_slang, and one with only a level-held asynchronous set stayed unknown in Icarus while frame_start was low from time 0. The re-arm is a toggle flop clocked by frame_start, read in the clock domain as a pending read.
+
+## Benches
+
+**Floating probe node.** The frame bench's behavioural probe read v(xdut.xcore.out), but out is a port of fe_core, so the net is xdut.out. ngspice created a new node with nothing but the probe on it and the operating point failed as a singular matrix. The probe now names the parent's net.
+
+**Transient run twice.** A `run` in the .control section of a deck that also has a .tran line ran the transient twice in batch mode, and the second d_cosim instance started with no ports. The decks with a .tran line have no `run`.
+
+**Slow transients.** ngspice limits the time step to TSTEP when no TMAX is given, so a 200 us frame took 100,000 steps and 80 s. Every long transient now gives TMAX = 200 ns, and read edges are still hit because the sources set breakpoints.
+
+**Ringing current probes.** Trapezoidal integration left decaying nA errors on source currents after fast edges. Every deck uses method=gear.
