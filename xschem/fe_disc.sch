@@ -185,7 +185,7 @@ N 980 -560 960 -560 {lab=lat_n}
 C {lab_pin.sym} 960 -560 0 0 {name=l126 sig_type=std_logic lab=lat_n}
 N 1020 -560 1040 -560 {lab=vdd}
 C {lab_pin.sym} 1040 -560 0 1 {name=l127 sig_type=std_logic lab=vdd}
-T {L=0.5: enable, off leakage fA} 1060 -580 0 0 0.25 0.25 {}
+T {L=0.5: below the header, so h2 never drains into disc_in} 1060 -580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -630 0 0 {name=MB2
 L=0.5
 W=0.42
@@ -322,7 +322,7 @@ N 1580 -420 1560 -420 {lab=az}
 C {lab_pin.sym} 1560 -420 0 0 {name=l150 sig_type=std_logic lab=az}
 N 1620 -420 1640 -420 {lab=vss}
 C {lab_pin.sym} 1640 -420 0 1 {name=l151 sig_type=std_logic lab=vss}
-T {L=0.29: channel charge twice a dummy} 1660 -440 0 0 0.25 0.25 {}
+T {L=0.29: trimmed against the lvt dummies over corners} 1660 -440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -240 0 0 {name=MDF
 L=0.15
 W=0.42

@@ -12,6 +12,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Droop of in.** With separate drains for the reset and threshold switches the droop of in over 200 us was 4.5 mV at ff_hot, just under the 4.6 mV bound. The two switches now share the drain on in, which halves its junction (1.8 mV).
 
+**Idle current of the output buffer.** The first output buffer used minimum-length devices, and at ff_hot their off-state leakage drew 21 nA from vdd between reads (68 nA in the other output state), against the 1 nA bound of the idle current row. Every device of fe_outbuf is now 0.35 um long, which brings the whole pixel to 0.08 nA at ff_hot (frame bench, schematic).
+
 ## Sequencer
 
 **Reset and threshold switches on together.** Reset parks thr high, and the first read after reset left it high until half-slot 14, so rst rose at half-slot 6 with thr still on. vref2 drove about 2.7 uA into vref1 through the two switches for a half-slot (0.34 pC). Half-slot 0 now clears thr, so the set-up read keeps the rst and thr non-overlap like every other read, and the phase files take the set-up read's edges from a read that starts in the reset state.
