@@ -6,13 +6,13 @@ LEAVES := fe_input fe_disc fe_bias fe_outbuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/frontend.toml
 
-.PHONY: all frame netlists views pytest signoff test clean
+.PHONY: all frame netlists views pytest signoff test results clean
 
 all: frame
 
 # one frame in each mode at tt, with decisions and power
 frame: views
-	signoff sim $(CONFIG) frame --corner tt | grep -E '^(frame|  *(hit|latch_pct|pixel_nw|idle_na|droop_mv) *=)|fast|slow|==|charge' || true
+	signoff sim $(CONFIG) frame --corner tt | grep -E '^(frame|row) '
 
 views: netlists seq-phases seq-cosim
 
@@ -34,6 +34,11 @@ signoff: views
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+# results table of the last sign-off run, for the README
+results:
+	python3 tools/results.py $(CONFIG) build/signoff/frontend/spec/values.csv \
+	  --run "make test (CI)" --view seq_rearm=RTL -o build/results.md
 
 clean:
 	rm -rf build

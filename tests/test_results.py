@@ -76,3 +76,9 @@ def test_wrong_columns_fail(tmp_path, config):
     values = write(tmp_path, "values.csv", "name,value\nthreshold,0.2\n")
     with pytest.raises(results.ResultsError, match="columns"):
         results.read_values(values)
+
+
+def test_view_of_a_bench(tmp_path, config):
+    values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\npower_fast,tt fast=1,12,nW,configured\n")
+    text = results.table(results.read_rows(config, tmp_path), results.read_values(values), "run", {"frame": "RTL"})
+    assert "| power_fast | frame.pixel_nw | <= 100 nW | 12 |  |  | RTL | run |" in text

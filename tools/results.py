@@ -88,7 +88,7 @@ def status(row, value):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
-def table(rows, values, run):
+def table(rows, values, run, views=None):
     lines = ["| row | figure | limit | " + " | ".join(CORNERS) + " | view | run |", "|---" * (5 + len(CORNERS)) + "|"]
     for row in rows:
         measured = values.get(row["name"])
@@ -101,7 +101,10 @@ def table(rows, values, run):
             value = worst(row, found)
             mark = "" if status(row, value) else " (unmet)"
             cells.append(f"{value:.4g}{mark}")
+        bench = row.get("figure", "").split(".")[0]
         view = {"configured": "schematic", "schematic": "schematic", "layout": "extracted"}.get(measured["netlist"], measured["netlist"]) if measured else ""
+        if measured and views and bench in views:
+            view = views[bench]
         text = "not run" if not measured else run
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {row.get('figure', '')} | {limit_text(row)} | " + " | ".join(cells) + f" | {view} | {text} |")
@@ -113,10 +116,15 @@ def main(argv=None):
     parser.add_argument("config", help="signoff configuration, for the rows and limits")
     parser.add_argument("values", help="values.csv of the run")
     parser.add_argument("--run", default="signoff run", help="words that name the run, for the table's last column")
+    parser.add_argument("--view", action="append", default=[], metavar="BENCH=WORDS",
+                        help="the view of a bench that simulates no netlist, such as seq_rearm=RTL")
     parser.add_argument("-o", "--output", help="write here instead of standard output")
     arguments = parser.parse_args(argv)
     try:
-        text = table(read_rows(arguments.config), read_values(arguments.values), arguments.run)
+        views = dict(item.split("=", 1) for item in arguments.view if "=" in item)
+        if len(views) != len(arguments.view):
+            raise ResultsError("--view takes BENCH=WORDS")
+        text = table(read_rows(arguments.config), read_values(arguments.values), arguments.run, views)
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,16 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Idle current of the output buffer.** The first output buffer used minimum-length devices, and at ff_hot their off-state leakage drew 21 nA from vdd between reads (68 nA in the other output state), against the 1 nA bound of the idle current row. Every device of fe_outbuf is now 0.35 um long, which brings the whole pixel to 0.08 nA at ff_hot (frame bench, schematic).
 
+**Leaky PMOS devices in the inverters.** pfet_01v8_lvt at L=0.35 leaked 3.5 nA at tt and 266 nA at ff_hot in idle, so MP1 and MP2 are pfet_01v8.
+
+**Enable above the header.** With the enable between vdd and the header, the node between them drained into the floating disc_in through MP2, a drift of 7.8 mV in 500 ns at tt that the feedback reinforced. The header is now on top and the enable below it.
+
+**Auto-zero switch injection.** A minimum NMOS switch alone injected about 35 mV referred to the input. A full-size dummy over-cancelled by about 40 mV, and the PMOS half of a transmission gate cannot conduct at the 0.35 to 0.48 V auto-zero level, so it only added 5 to 11 mV of feedthrough and was taken out. Charge left on out flowed back to fb through the switch's turn-off tail, which made the step depend on the bias current. The switch is now an NMOS on az with a dummy on each side on az_n, and its length was trimmed against the dummies over corners. The trim holds for 1 ns edges of az. With 3 ns edges the block-level offset reached -10.9 mV at ff_hot, so the threshold bench's ideal edges are a known limit until the extracted core is run with the real row drivers.
+
+**Switch mismatch.** The kit scales the Vth mismatch of a minimum nfet_01v8 by about four. With nfet_01v8 dummies the block's threshold sigma was 3.6 mV on disc_in. lvt dummies bring it to 2.1 to 2.4 mV, and the whole pixel's threshold sigma is 0.014 fC against the 0.03 fC limit.
+
+**Threshold far from its nominal.** With the first dvref of 40 mV the threshold was 0.11 fC at tt and 0.02 fC at ff_hot, because the switch injection offset on disc_in was about 4 mV at tt and 8 mV at ff_hot before the trim. After the trim dvref was set once at tt in fast mode with 200 us frames (60 mV), which puts every corner between 0.17 and 0.31 fC.
+
 ## Sequencer
 
 **Reset and threshold switches on together.** Reset parks thr high, and the first read after reset left it high until half-slot 14, so rst rose at half-slot 6 with thr still on. vref2 drove about 2.7 uA into vref1 through the two switches for a half-slot (0.34 pC). Half-slot 0 now clears thr, so the set-up read keeps the rst and thr non-overlap like every other read, and the phase files take the set-up read's edges from a read that starts in the reset state.
