@@ -59,19 +59,15 @@ module seq_edges_tb;
   // Run one read window
   // frame_start is raised before the first clock and lowered after the last
   // one, and the clock idles low between windows.
-  task automatic read_window(input string name, input logic fast_read, input int clocks,
-                             input logic record);
+  task automatic read_window(input string name, input logic fast_read, input int clocks);
     speed = fast_read;
     #(CLOCK_PERIOD);
     frame_start = 1'b1;
     #(CLOCK_PERIOD);
     mode = name;
     start_time = $realtime;
-    if (record)
-      $display("read %s start %0.3f%s", name, start_time, levels(phases));
-    else
-      $display("setup %s start %0.3f", name, start_time);
-    recording = record;
+    $display("read %s start %0.3f%s", name, start_time, levels(phases));
+    recording = 1'b1;
     repeat (clocks) begin
       clk = 1'b1;
       #(CLOCK_PERIOD / 2);
@@ -98,9 +94,9 @@ module seq_edges_tb;
   // the edges show what the first read after reset does
   initial begin
     reset_pulse(1'b1);
-    read_window("fast", 1'b1, 8, 1'b1);
+    read_window("fast", 1'b1, 8);
     reset_pulse(1'b0);
-    read_window("slow", 1'b0, 32, 1'b1);
+    read_window("slow", 1'b0, 32);
     $finish(0);
   end
 

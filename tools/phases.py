@@ -93,12 +93,6 @@ def parse_log(text, source="edge log"):
             if log.reset is not None:
                 raise PhaseError(f"{where}: second reset record")
             log.reset = parse_levels(fields[1:], where)
-        elif kind == "setup":
-            if len(fields) != 4 or fields[2] != "start":
-                raise PhaseError(f"{where}: expected 'setup MODE start TIME'")
-            check_mode(fields[1], where)
-            parse_time(fields[3], where)
-            current = None
         elif kind == "read":
             if len(fields) < 4 or fields[2] != "start":
                 raise PhaseError(f"{where}: expected 'read MODE start TIME NAME=LEVEL ...'")

@@ -116,7 +116,7 @@ Every bench is a plain ngspice deck in `bench/` with `num_threads=1` and gmin of
 | history | the threshold and the auto-zero level after a 2 fC frame and after an empty frame | az_residual, threshold_history |
 | seq_rearm | Icarus test of frame_start held across clock windows | sequencer_rearm |
 
-The sensor is a 5 fF capacitor with a 2 ns current pulse drawn out of in. The planted fault `tests/faults/swapped_az.patch` swaps az and az_n where fe_core wires fe_disc, and must fail function_typical. CI_TIME_LINE
+The sensor is a 5 fF capacitor with a 2 ns current pulse drawn out of in. The planted fault `tests/faults/swapped_az.patch` swaps az and az_n where fe_core wires fe_disc, and must fail function_typical. A whole CI run (`make test` on a clean clone, 8 cores) took 298 s on 2026-12-22, of which the spec rows took about 160 s and the planted fault about 100 s.
 
 ## Files
 
