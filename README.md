@@ -97,7 +97,7 @@ The threshold is Qthr = C_in x dvref plus the offsets of the switches, and dvref
 Where the circuit differs from the plan it started from:
 
 - Inverter 1 has no separate enable line. Its PMOS enable is gated by hold, which is the complement of the plan's inverter-enable phase at every step of the read, so the sequencer drives one line fewer.
-- The bias unit is a thick-oxide nfet_g5v0d10v5 over an nfet_01v8 that degenerates its source, both gates on vref1, because a single thin-oxide device long enough for 25 nA is beyond the PDK's models and too slow to switch. Its spread is 0.34x at ss_cold and 2.6x at ff_hot of the tt current (block simulation of fe_input, schematic).
+- The bias unit is a thick-oxide nfet_g5v0d10v5 over an nfet_01v8 that degenerates its source, both gates on vref1, because a single thin-oxide device long enough for 25 nA is beyond the PDK's models and too slow to switch. Its spread is 0.34x at ss_cold and 2.6x at ff_hot of the tt current (block simulation of the schematic made while designing, not one of the committed benches).
 - A local inverter on bias kicks vbp down through a MIM capacitor when the bias turns on, and a small device on fol_n takes charge out of fol_out when the follower turns on, so both settle early in the read.
 - The sequencer clears thr at half-slot 0, so the set-up read after reset keeps rst and thr apart like every other read.
 

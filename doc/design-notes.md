@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the sources.
+Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the sources. Figures of a single block come from block decks run on the schematic while designing, which are not part of the repository. Figures of the whole pixel come from the committed benches, on the schematic.
 
 ## Circuit
 
