@@ -40,4 +40,10 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **Slow transients.** ngspice limits the time step to TSTEP when no TMAX is given, so a 200 us frame took 100,000 steps and 80 s. Every long transient now gives TMAX = 200 ns, and read edges are still hit because the sources set breakpoints.
 
+**Conditional include of the phase files.** The threshold bench first chose a phase file per mode with `.if (fast == 1)`. With that block in the deck ngspice no longer defined the kit's capacitor parameters (Undefined parameter crdlm5) and stopped. The fast and slow reads have the same events in half-slots, so tools/phases.py now writes one file whose half-slot and fast line follow the deck's fast parameter, after checking that the two modes differ in nothing else.
+
+**Vector order of d_cosim.** Icarus through d_cosim maps each vector port most significant bit first, so the first frame deck listed the sequencer's inputs and outputs in reverse. The instance now lists [speed frame_start rst_n clk] and the outputs from fast down to bias.
+
+**A parameter named ln.** A block deck of the discriminator named a size parameter ln, which is an ngspice function, and the deck did not parse. The size parameters were renamed.
+
 **Ringing current probes.** Trapezoidal integration left decaying nA errors on source currents after fast edges. Every deck uses method=gear.
