@@ -1,9 +1,12 @@
 * Auto-zero loop gain, broken at fb
 
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include levels.inc
 .include ../spice/fe_core.spice
 .include ../build/netlist/fe_bias.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* typical supply for a run by hand, where signoff sets none
+.param vdd=1.8
 
 .param fast=1
 .param inject_volts=1 inject_amps=0
@@ -28,15 +31,10 @@ vhold hold 0 0
 vhold_n hold_n 0 {vdd}
 csensor in 0 5f
 
-* the core of fe_core, with fb taken out to the probe
-xbias vdd 0 vref1 bias fast vbp fe_bias
-xinput vdd 0 in vref1 vref2 rst thr fol fast fol_out fe_input
-xcap disc_in fol_out sky130_fd_pr__cap_mim_m3_1 W=2.09 L=2.09 MF=1
-xdisc vdd 0 disc_in out fb vbp az az_n lat lat_n hold hold_n fe_disc
-cwire_in in 0 0.4f
-cwire_fol fol_out 0 0.5f
-cwire_disc disc_in 0 0.3f
-cwire_out out 0 0.5f
+* the core with its loop open between disc_in and fb
+xcore vdd 0 in vref1 vref2 rst thr fol tail vbp az az_n lat lat_n hold hold_n disc_in fb out fe_core
+xbias vdd 0 vref1 bias fast vbp tail fe_bias
+cwire_tail tail 0 1f
 cwire_vbp vbp 0 2f
 
 * Middlebrook probe: voltage run, then current run

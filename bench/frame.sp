@@ -1,9 +1,8 @@
 * One frame: a set-up read, a hit at the frame start, the read that decides
 
-.include levels.inc
-.include ../spice/fe_pixel.spice
-.include drive.inc
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include pixel.inc
+.include sequencer.inc
 
 .param fast=1 frame_us=200 charge_fc=0.4
 .option gmin=1e-15 reltol=1e-3 abstol=1e-14 chgtol=1e-18 method=gear
@@ -17,12 +16,6 @@
 .param t_decided={t_window2+t_windows+300n}
 .tran 2n {t_decided+100n} 0 200n
 
-* supplies: the pixel's own, the references, the row drivers'
-vsupply vdd 0 {vdd}
-vref1 vref1 0 {vref1_level}
-vref2 vref2 0 {vref1_level+dvref}
-vdigital vdig 0 {vdd}
-
 * matrix control: reset, frame_start around each window, speed, gated clock
 vreset rst_n_source 0 pwl(0 0 200n 0 201n {vdd})
 vframe frame_source 0 pwl(0 0 {t_window1-100n} 0 {t_window1-99n} {vdd} {t_window1+t_windows+100n} {vdd}
@@ -31,19 +24,15 @@ vspeed speed_source 0 {vdd*fast}
 vclock1 clock_source clock_2 pulse(0 {vdd} {t_window1} 1n 1n 124n 250n {clocks})
 vclock2 clock_2 0 pulse(0 {vdd} {t_window2} 1n 1n 124n 250n {clocks})
 
-* sensor: 5 fF and a 2 ns pulse of collected charge
-csensor in 0 5f
+* sensor: a 2 ns pulse of collected charge
 isensor in 0 pulse(0 {charge_fc*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-
-xdut vdd 0 in vref1 vref2 bias fol az az_n rst thr lat lat_n hold hold_n fast hit fe_pixel
-chit hit 0 20f
 
 * the bit after the deciding read
 .meas tran hit_volts find v(hit) at={t_decided}
 .meas tran hit param='hit_volts > vdd/2 ? 1 : 0'
 
 * latch time in the deciding read, as a share of lat rising to thr rising
-bapart apart 0 v=abs(v(xdut.out)-v(xdut.xcore.disc_in))
+bapart apart 0 v=abs(v(xdut.out)-v(xdut.disc_in))
 .meas tran t_lat when v(lat)={vdd/2} rise=1 td={t_window2}
 .meas tran t_thr when v(thr)={vdd/2} rise=1 td={t_window2}
 .meas tran t_apart when v(apart)={0.9*vdd} rise=1 td={t_window2+t_windows*8.5/16}

@@ -5,11 +5,17 @@
 .include ../build/netlist/fe_outbuf.spice
 
 .subckt fe_pixel vdd vss in vref1 vref2 bias fol az az_n rst thr lat lat_n hold hold_n fast hit
-xcore vdd vss in vref1 vref2 rst thr fol fast vbp az az_n lat lat_n hold hold_n out fe_core
-xbias vdd vss vref1 bias fast vbp fe_bias
+xcore vdd vss in vref1 vref2 rst thr fol tail vbp az az_n lat lat_n hold hold_n disc_in disc_in out fe_core
+xbias vdd vss vref1 bias fast vbp tail fe_bias
 xoutbuf vdd vss out hold_n hit fe_outbuf
 
+* estimated wire loads of the core on its ports, while it is a schematic
+cwire_in in vss 0.4f
+cwire_disc disc_in vss 0.3f
+cwire_out out vss 0.5f
+
 * estimated wire loads outside the core
+cwire_tail tail vss 1f
 cwire_vbp vbp vss 2f
 cwire_outbuf out vss 1f
 .ends fe_pixel

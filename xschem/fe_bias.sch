@@ -11,6 +11,7 @@ C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=vref1}
 C {devices/ipin.sym} -300 -80 0 0 {name=p4 lab=bias}
 C {devices/ipin.sym} -300 -40 0 0 {name=p5 lab=fast}
 C {devices/opin.sym} -300 0 0 0 {name=p6 lab=vbp}
+C {devices/iopin.sym} -300 40 0 0 {name=p7 lab=tail}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MDIODE L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l8 sig_type=std_logic lab=vbp}
@@ -118,3 +119,59 @@ C {devices/lab_pin.sym} 800 500 0 1 {name=l81 sig_type=std_logic lab=degen3}
 C {devices/lab_pin.sym} 760 530 0 0 {name=l82 sig_type=std_logic lab=vref1}
 C {devices/lab_pin.sym} 800 560 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 530 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 230 0 0 {name=MSINKFAST1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 200 0 1 {name=ls33 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1440 230 0 0 {name=ls34 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 1480 260 0 1 {name=ls35 sig_type=std_logic lab=sink1}
+C {devices/lab_pin.sym} 1480 230 0 1 {name=ls36 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 230 0 0 {name=MSINKFAST2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 200 0 1 {name=ls41 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1700 230 0 0 {name=ls42 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 1740 260 0 1 {name=ls43 sig_type=std_logic lab=sink2}
+C {devices/lab_pin.sym} 1740 230 0 1 {name=ls44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 230 0 0 {name=MSINKFAST3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 200 0 1 {name=ls49 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1960 230 0 0 {name=ls50 sig_type=std_logic lab=fast}
+C {devices/lab_pin.sym} 2000 260 0 1 {name=ls51 sig_type=std_logic lab=sink3}
+C {devices/lab_pin.sym} 2000 230 0 1 {name=ls52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MSINKUNIT0 L=5.4 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 1 {name=ls53 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=ls54 sig_type=std_logic lab=vref1}
+C {devices/lab_pin.sym} 1220 430 0 1 {name=ls55 sig_type=std_logic lab=sinkdegen0}
+C {devices/lab_pin.sym} 1220 400 0 1 {name=ls56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 530 0 0 {name=MSINKDEGEN0 L=12 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 500 0 1 {name=ls57 sig_type=std_logic lab=sinkdegen0}
+C {devices/lab_pin.sym} 1180 530 0 0 {name=ls58 sig_type=std_logic lab=vref1}
+C {devices/lab_pin.sym} 1220 560 0 1 {name=ls59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 530 0 1 {name=ls60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 400 0 0 {name=MSINKUNIT1 L=5.4 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 370 0 1 {name=ls61 sig_type=std_logic lab=sink1}
+C {devices/lab_pin.sym} 1440 400 0 0 {name=ls62 sig_type=std_logic lab=vref1}
+C {devices/lab_pin.sym} 1480 430 0 1 {name=ls63 sig_type=std_logic lab=sinkdegen1}
+C {devices/lab_pin.sym} 1480 400 0 1 {name=ls64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 530 0 0 {name=MSINKDEGEN1 L=12 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 500 0 1 {name=ls65 sig_type=std_logic lab=sinkdegen1}
+C {devices/lab_pin.sym} 1440 530 0 0 {name=ls66 sig_type=std_logic lab=vref1}
+C {devices/lab_pin.sym} 1480 560 0 1 {name=ls67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 530 0 1 {name=ls68 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1720 400 0 0 {name=MSINKUNIT2 L=5.4 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 370 0 1 {name=ls69 sig_type=std_logic lab=sink2}
+C {devices/lab_pin.sym} 1700 400 0 0 {name=ls70 sig_type=std_logic lab=vref1}
+C {devices/lab_pin.sym} 1740 430 0 1 {name=ls71 sig_type=std_logic lab=sinkdegen2}
+C {devices/lab_pin.sym} 1740 400 0 1 {name=ls72 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 530 0 0 {name=MSINKDEGEN2 L=12 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1740 500 0 1 {name=ls73 sig_type=std_logic lab=sinkdegen2}
+C {devices/lab_pin.sym} 1700 530 0 0 {name=ls74 sig_type=std_logic lab=vref1}
+C {devices/lab_pin.sym} 1740 560 0 1 {name=ls75 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1740 530 0 1 {name=ls76 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1980 400 0 0 {name=MSINKUNIT3 L=5.4 W=1.26 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 370 0 1 {name=ls77 sig_type=std_logic lab=sink3}
+C {devices/lab_pin.sym} 1960 400 0 0 {name=ls78 sig_type=std_logic lab=vref1}
+C {devices/lab_pin.sym} 2000 430 0 1 {name=ls79 sig_type=std_logic lab=sinkdegen3}
+C {devices/lab_pin.sym} 2000 400 0 1 {name=ls80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 530 0 0 {name=MSINKDEGEN3 L=12 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 500 0 1 {name=ls81 sig_type=std_logic lab=sinkdegen3}
+C {devices/lab_pin.sym} 1960 530 0 0 {name=ls82 sig_type=std_logic lab=vref1}
+C {devices/lab_pin.sym} 2000 560 0 1 {name=ls83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2000 530 0 1 {name=ls84 sig_type=std_logic lab=vss}
+T {follower sink: the same units, unit 0 always on, units 1 to 3 by fast} 1180 300 0 0 0.3 0.3 {}

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
+B 4 -80 -20 80 140 {}
 T {@symname} -70 -45 0 0 0.3 0.3 {}
-T {@name} -70 130 0 0 0.2 0.2 {}
+T {@name} -70 150 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -28,3 +28,6 @@ T {fast} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=vbp dir=out}
 T {vbp} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=tail dir=inout}
+T {tail} -75 114 0 0 0.2 0.2 {}

@@ -35,8 +35,8 @@ L 4 -100 140 -80 140 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=fol dir=in}
 T {fol} -75 134 0 0 0.2 0.2 {}
 L 4 -100 160 -80 160 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=fast dir=in}
-T {fast} -75 154 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=tail dir=inout}
+T {tail} -75 154 0 0 0.2 0.2 {}
 L 4 -100 180 -80 180 {}
 B 5 -102.5 177.5 -97.5 182.5 {name=fol_out dir=out}
 T {fol_out} -75 174 0 0 0.2 0.2 {}
