@@ -1,6 +1,7 @@
 # Pixel front-end build and checks
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := fe_input fe_disc fe_bias fe_outbuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
@@ -26,6 +27,16 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 include mk/sequencer.mk
+
+# run one deck by hand with plain ngspice, e.g. make hand-frame
+# signoff fills in $ROOT for the sequencer image, so the copy gets the project's path.
+hand-%: views
+	rm -rf build/hand && mkdir -p build/hand/bench
+	cp bench/*.sp bench/*.inc build/hand/bench/
+	sed -i 's#\$$ROOT#$(CURDIR)#g' build/hand/bench/*
+	ln -s $(CURDIR)/spice build/hand/spice
+	ln -s $(CURDIR)/build build/hand/build
+	cd build/hand/bench && ngspice -b $*.sp
 
 pytest:
 	python3 -m pytest -q tests

@@ -46,4 +46,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 **A parameter named ln.** A block deck of the discriminator named a size parameter ln, which is an ngspice function, and the deck did not parse. The size parameters were renamed.
 
+**Free-running clock in the function bench.** Generating the function bench's windows with a free-running 4 MHz pulse source gated by a behavioural source put a breakpoint on every clock edge of the 1.2 ms run, even between windows, and the run took 163 s instead of 94 s at tt. The clock is now a PWL source that the control section builds with a loop, one burst of 8 or 32 clocks per window.
+
+**Sequencer image in a run by hand.** ngspice does not expand an environment variable in the d_cosim path, and signoff fills in `$ROOT` only under its own runs, so frame and function failed when run by hand. `make hand-DECK` runs a copy of the bench folder with the project's path filled in.
+
 **Ringing current probes.** Trapezoidal integration left decaying nA errors on source currents after fast edges. Every deck uses method=gear.
