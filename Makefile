@@ -25,7 +25,13 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# fe_core with the leaf subcircuits it instantiates, for LVS of the drawn core
+build/netlist/fe_core.spice: spice/fe_core.spice build/netlist/fe_input.spice build/netlist/fe_disc.spice
+	@mkdir -p $(@D)
+	{ head -n 1 $<; cat $(filter build/%,$^); grep -v '^\.include' $< | tail -n +2; } > $@
+
 include mk/sequencer.mk
+include mk/layout.mk
 
 pytest:
 	python3 -m pytest -q tests
