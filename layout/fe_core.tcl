@@ -339,12 +339,13 @@ via2 $x_bot [expr {$yF + 0.21}]
 # in: shared drain of the switches up to the follower's gate
 lassign [dict get $FL MFOL] x1 x2
 set x_in [cmid $R in]
+set x_pad [expr {$x1 + 0.135}]
 set y_pad_in 1.675
-rect poly $x1 [expr {$y_pad_in - 0.165}] $x2 $yF
-pad $x_in $y_pad_in x
-rect li [expr {$x_in - 0.085}] [expr {$yR + 0.2}] [expr {$x_in + 0.085}] $y_pad_in
-mcon $x_in [expr {$yR + 0.21}]
-pin in m1 [expr {$x_in - 0.145}] [expr {$yR + 0.065}] [expr {$x_in + 0.145}] [expr {$yR + 0.355}]
+rect poly $x1 [expr {$y_pad_in - 0.165}] [expr {$x1 + 0.27}] $yF
+pad $x_pad $y_pad_in x
+rect li [expr {$x_in - 0.085}] [expr {$yR + 0.2}] [expr {$x_in + 0.085}] [expr {$y_pad_in + 0.085}]
+mcon $x_in 1.44
+pin in m1 [expr {$x_in - 0.145}] 1.295 [expr {$x_in + 0.145}] 1.585
 
 # Reference contacts
 foreach node {vref1 vref2} {
