@@ -1,13 +1,13 @@
 # Drawn pixel front-end core
 
+# output folder from the command line, build/layout by default
 set out_dir [lindex $argv end]
 if {$out_dir eq "" || [string match *.tcl $out_dir]} { set out_dir build/layout }
 file mkdir $out_dir
 
 drc off
-snap internal
+units internal
 cellname rename (UNNAMED) fe_core
-edit
 
 # Drawing helpers, all in microns
 
@@ -101,13 +101,13 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# port label on a metal box
-set port_index 0
+# port label on a metal box, numbered in the schematic's order
+set ports {vdd vss in vref1 vref2 rst thr fol tail vbp az az_n lat lat_n hold hold_n disc_in fb out}
 proc pin {name layer x1 y1 x2 y2} {
-    global port_index
+    global ports
     rect $layer $x1 $y1 $x2 $y2
     label $name center $layer
-    port make [incr port_index]
+    port make [expr {[lsearch -exact $ports $name] + 1}]
 }
 
 # Rows, bottom up
@@ -117,15 +117,16 @@ set yN 3.60
 set yP2 4.62
 set yP1 5.87
 
-# Reset and threshold switches sharing in
-set R [strip ndiff ndiffc 2.71 $yR 0.42 {
+# Follower and fol switch at the left edge, away from out and disc_in
+set FL [strip ndiff ndiffc -0.405 $yF 0.84 {{n vdd_f 0.285 c} {g MFOL 0.8 nfetlvt} {n fol_out_a 0.315 c}}]
+set F [strip ndiff ndiffc 0.995 $yF 0.42 {{n fol_out_n 0.1 u} {g MSW 0.15 nfet} {n tail 0.285 c}}]
+
+# Reset and threshold switches sharing in, centred below the follower's gate
+set R [strip ndiff ndiffc -0.295 $yR 0.42 {
     {n vref1 0.285 c} {g MRST 0.15 nfetlvt} {n in 0.28 c} {g MTHR 0.15 nfetlvt} {n vref2 0.285 c}}]
 
-# Follower, its kick device and fol switch
-set F [strip ndiff ndiffc 0 $yF 0.42 {
-    {n tail 0.285 c} {g MSW 0.15 nfet} {n fol_out_b 0.28 c} {g MKICK 2 nfet} {n fol_out_c 0.1 u}}]
-set FL [strip ndiff ndiffc 2.815 $yF 0.84 {
-    {n fol_out_a 0.415 c} {g MFOL 0.8 nfetlvt} {n vdd_f 0.285 c}}]
+# Kick device under the MIM
+set K [strip ndiff ndiffc 1.39 $yR 0.42 {{n fol_out_c 0.285 c} {g MKICK 2 nfet} {n fol_out_d 0.285 c}}]
 
 # Auto-zero switch between its dummies
 set AZ [strip ndiff ndiffc 4.60 $yF 0.42 {
@@ -142,7 +143,7 @@ set N2 [strip ndiff ndiffc [expr {2.79 + $period}] $yN 0.42 {
     {n n2s 0.28 c} {g MNE2 0.15 nfet} {n vss_h 0.285 c}}]
 set DL1 [strip ndiff ndiffc 1.80 $yN 0.42 {{n vss_a 0.285 c} {g DN1 0.15 nfet} {n vss_b 0.285 c}}]
 set DL2 [strip ndiff ndiffc [expr {1.80 + $period}] $yN 0.42 {{n vss_f 0.285 c} {g DN4 0.15 nfet} {n vss_g 0.285 c}}]
-set IN [strip ndiff ndiffc 0 $yN 0.42 {{n vss_i 0.285 c} {g MINVN 0.15 nfet} {n fol_n_n 0.285 c}}]
+set IN [strip ndiff ndiffc 0.81 $yN 0.42 {{n vss_i 0.285 c} {g MINVN 0.15 nfet} {n fol_n_n 0.285 c}}]
 
 # Discriminator pMOS: headers, enables and bypasses of both inverters in one strip
 set P1 [strip pdiff pdiffc 0 $yP1 0.42 {
@@ -157,7 +158,7 @@ set DP3 [strip pdiff pdiffc 1.80 $yP2 0.42 {{n vdd_g 0.285 c} {g DP3 0.15 pfet} 
 set DP4 [strip pdiff pdiffc 3.98 $yP2 0.42 {{n vdd_i 0.285 c} {g DP4 0.15 pfet} {n vdd_j 0.285 c}}]
 set DP5 [strip pdiff pdiffc [expr {1.80 + $period}] $yP2 0.42 {{n vdd_k 0.285 c} {g DP5 0.15 pfet} {n vdd_l 0.285 c}}]
 set DP6 [strip pdiff pdiffc [expr {3.98 + $period}] $yP2 0.42 {{n vdd_m 0.285 c} {g DP6 0.15 pfet} {n vdd_n 0.285 c}}]
-set IP [strip pdiff pdiffc 0 $yP2 0.42 {{n vdd_o 0.285 c} {g MINVP 0.5 pfet} {n fol_n_p 0.285 c}}]
+set IP [strip pdiff pdiffc 0.46 $yP2 0.42 {{n vdd_o 0.285 c} {g MINVP 0.5 pfet} {n fol_n_p 0.285 c}}]
 
 # N-well with its tap
 rect nwell -0.18 [expr {$yP2 - 0.18}] 8.87 [expr {$yP1 + 0.6}]
@@ -176,16 +177,16 @@ set y_pad_dp [expr {$yP2 + 0.42 + 0.32}]
 set y_pad_f [expr {$yF - 0.29}]
 
 # vss rail with the substrate tap under it
-rect m1 0 [expr {$y_vss - 0.15}] 8.60 [expr {$y_vss + 0.15}]
+pin vss m1 0 [expr {$y_vss - 0.15}] 8.60 [expr {$y_vss + 0.15}]
 foreach {row node} {IN vss_i DL1 vss_a DL1 vss_b N1 vss_c N1 vss_d N1 vss_e DL2 vss_f DL2 vss_g N2 vss_h} {
     set x [cmid [set $row] $node]
     rect li [expr {$x - 0.085}] [expr {$y_vss - 0.085}] [expr {$x + 0.085}] [expr {$yN + 0.2}]
     mcon $x $y_vss
 }
-rect psubdiff 1.22 [expr {$y_vss - 0.21}] 1.53 [expr {$y_vss + 0.21}]
-rect li 1.29 [expr {$y_vss - 0.165}] 1.46 [expr {$y_vss + 0.165}]
-rect psubdiffcont 1.29 [expr {$y_vss - 0.085}] 1.46 [expr {$y_vss + 0.085}]
-mcon 1.375 $y_vss
+rect psubdiff 0.0 3.06 0.40 3.48
+rect li 0.115 3.105 0.285 3.435
+rect psubdiffcont 0.115 3.185 0.285 3.355
+mcon 0.20 $y_vss
 
 # vss dummies: gates on vss, inverter 1's pair bridged like inverter 2's enables
 foreach {row gate} {DL1 DN1 DL2 DN4} {
@@ -211,7 +212,7 @@ mcon $x 2.60
 pin lat m1 [expr {$x - 0.145}] 2.455 [expr {$x + 0.145}] 2.745
 
 # vdd rail between the pMOS rows, with contacts from both rows
-rect m1 -0.45 [expr {$y_vdd - 0.15}] 8.70 [expr {$y_vdd + 0.15}]
+pin vdd m1 -0.45 [expr {$y_vdd - 0.15}] 8.70 [expr {$y_vdd + 0.15}]
 foreach node {vdd_a vdd_b vdd_c vdd_d vdd_e} {
     set x [cmid $P1 $node]
     rect li [expr {$x - 0.085}] [expr {$y_vdd - 0.085}] [expr {$x + 0.085}] [expr {$yP1 + 0.2}]
@@ -219,7 +220,7 @@ foreach node {vdd_a vdd_b vdd_c vdd_d vdd_e} {
 # vdd_c, vdd_d and vdd_e land on the li of a dummy below, which has the contacts
 foreach node {vdd_a vdd_b} { mcon [cmid $P1 $node] $y_vdd }
 rect li [lindex [dict get $DP6 vdd_n.c] 1] [expr {$y_vdd - 0.085}] [cmid $P1 vdd_e] [expr {$y_pad_dp + 0.165}]
-foreach {row node} {IP vdd_o DP3 vdd_g DP3 vdd_h DP4 vdd_i DP4 vdd_j DP5 vdd_k DP5 vdd_l DP6 vdd_m DP6 vdd_n} {
+foreach {row node} {DP3 vdd_g DP3 vdd_h DP4 vdd_i DP4 vdd_j DP5 vdd_k DP5 vdd_l DP6 vdd_m DP6 vdd_n} {
     set x [cmid [set $row] $node]
     rect li [expr {$x - 0.085}] [expr {$yP2 + 0.2}] [expr {$x + 0.085}] [expr {$y_vdd + 0.085}]
     mcon $x $y_vdd
@@ -264,21 +265,21 @@ via1 [mid $P1 MB2] $y_stub_p1
 pin hold_n m2 [mid $P1 MB1] [expr {$y_stub_p1 - 0.07}] [mid $P1 MB2] [expr {$y_stub_p1 + 0.07}]
 
 # p1 and p2 from the pMOS strip down to the input devices
-foreach {node row lower} {p1 MP1 p1_b p2 MP2 p2_b} {
+foreach node {p1 p2} {
     lassign [dict get $P1 $node.c] x1 x2
     rect li $x1 [expr {$yP2 + 0.2}] $x2 [expr {$yP1 + 0.2}]
 }
 
 # Input gates of both inverters, joined through the gap between the rows
-foreach {prow pgate nrow ngate} {MP1 MP1 N1 MN1 MP2 MP2 N2 MN2} {
-    lassign [dict get [set $prow] $pgate] x1 x2
+foreach gate {MP1 MP2} {
+    lassign [dict get [set $gate] $gate] x1 x2
     rect poly $x1 [expr {$yN + 0.42}] $x2 $yP2
     pad [expr {$x2 - 0.135}] $y_gap
 }
 
 # Inverter outputs from the nMOS to the pMOS row
-foreach {prow pnode nrow nnode} {MP1 out_p N1 out_n MP2 disc_p N2 disc_n} {
-    lassign [dict get [set $prow] $pnode.c] x1 x2
+foreach {row node} {MP1 out_p MP2 disc_p} {
+    lassign [dict get [set $row] $node.c] x1 x2
     rect li $x1 [expr {$yN + 0.2}] $x2 [expr {$yP2 + 0.2}]
 }
 
@@ -287,7 +288,7 @@ set x_in1 [expr {[lindex [dict get $MP1 MP1] 1] - 0.135}]
 set x_out2 [cmid $MP2 disc_p]
 mcon $x_in1 $y_gap
 mcon $x_out2 [expr {$yP2 + 0.21}]
-rect m1 $x_in1 [expr {$y_gap - 0.07}] 6.44 [expr {$y_gap + 0.07}]
+pin disc_in m1 $x_in1 [expr {$y_gap - 0.07}] 6.44 [expr {$y_gap + 0.07}]
 rect m1 6.30 [expr {$y_gap - 0.07}] 6.44 [expr {$yP2 + 0.355}]
 rect m1 6.30 [expr {$yP2 + 0.065}] $x_out2 [expr {$yP2 + 0.355}]
 
@@ -303,19 +304,14 @@ rect m2 [expr {$x_out1 - 0.07}] [expr {$yP2 + 0.21}] [expr {$x_out1 + 0.07}] $y_
 rect m2 [expr {$x_in2 - 0.07}] $y_gap [expr {$x_in2 + 0.07}] $y_vdd
 pin out m2 [expr {$x_out1 - 0.07}] [expr {$y_vdd - 0.07}] [expr {$x_in2 + 0.07}] [expr {$y_vdd + 0.07}]
 
-# Follower's local inverter: fol through one poly line, fol_n to the kick device
+# Follower's local inverter: fol in one poly line down to the fol switch
 lassign [dict get $IN MINVN] x1 x2
 rect poly $x1 [expr {$yF + 0.42}] $x2 $yN
 rect poly $x1 [expr {$yN + 0.42}] $x2 $yP2
-lassign [dict get $IP fol_n_p.c] x1 x2
-lassign [dict get $IN fol_n_n.c] x3 x4
-rect li $x1 4.25 $x2 [expr {$yP2 + 0.2}]
-rect li $x3 4.25 $x2 4.42
-rect li $x3 2.52 $x4 4.25
-set x_kick [expr {[lindex [dict get $F MKICK] 0] + 0.185}]
-rect poly [expr {$x_kick - 0.135}] [expr {$yF + 0.42}] [expr {$x_kick + 0.135}] 2.685
-pad $x_kick 2.685
-rect li $x3 2.52 [expr {$x_kick + 0.085}] 2.85
+lassign [dict get $IN fol_n_n.c] x1 x2
+rect li $x1 [expr {$yN + 0.2}] $x2 [expr {$yP2 + 0.2}]
+lassign [dict get $IP vdd_o.c] x1 x2
+rect li $x1 [expr {$yP2 + 0.2}] $x2 [expr {$y_vdd + 0.085}]
 
 # fol pad under the fol switch, tail contact
 set x [mid $F MSW]
@@ -327,22 +323,39 @@ set x [cmid $F tail]
 mcon $x [expr {$yF + 0.21}]
 pin tail m1 [expr {$x - 0.145}] [expr {$yF + 0.065}] [expr {$x + 0.145}] [expr {$yF + 0.355}]
 
-# fol_out strap over the kick device, down to the MIM's bottom plate
-lassign [dict get $F fol_out_b.c] x1
-lassign [dict get $FL fol_out_a.c] - x2
-rect li $x1 [expr {$yF + 0.045}] $x2 [expr {$yF + 0.375}]
-set x_bot 1.51
-mcon $x_bot [expr {$yF + 0.21}]
-via1 $x_bot [expr {$yF + 0.21}]
-via2 $x_bot [expr {$yF + 0.21}]
+# fol_n from the local inverter down to the kick device, in metal2
+set x_fol_n [cmid $IN fol_n_n]
+set x_kick [expr {[lindex [dict get $K MKICK] 0] + 0.225}]
+set y_kick [expr {$yR + 0.42 + 0.275}]
+mcon $x_fol_n [expr {$yN + 0.21}]
+via1 $x_fol_n [expr {$yN + 0.21}]
+rect poly [expr {$x_kick - 0.135}] [expr {$yR + 0.42}] [expr {$x_kick + 0.135}] $y_kick
+pad $x_kick $y_kick x
+rect li $x_kick [expr {$y_kick - 0.085}] [expr {$x_kick + 0.385}] [expr {$y_kick + 0.085}]
+mcon [expr {$x_kick + 0.3}] $y_kick
+via1 [expr {$x_kick + 0.3}] $y_kick
+rect m2 [expr {$x_fol_n - 0.07}] [expr {$y_kick - 0.07}] [expr {$x_fol_n + 0.07}] [expr {$yN + 0.21}]
+rect m2 [expr {$x_fol_n - 0.07}] [expr {$y_kick - 0.07}] [expr {$x_kick + 0.3}] [expr {$y_kick + 0.07}]
+
+# fol_out: strap over the kick device, and both ends up to the MIM's bottom plate
+lassign [dict get $K fol_out_c.c] x1
+lassign [dict get $K fol_out_d.c] - x2
+rect li $x1 [expr {$yR + 0.045}] $x2 [expr {$yR + 0.375}]
+set x_bot [cmid $K fol_out_c]
+set y_bot [expr {$yR + 0.21}]
+set x_top [cmid $FL fol_out_a]
+set y_top [expr {$yF + 0.42}]
+foreach {x y} [list $x_bot $y_bot $x_top $y_top] {
+    mcon $x $y
+    via1 $x $y
+    via2 $x $y
+}
 
 # in: shared drain of the switches up to the follower's gate
-lassign [dict get $FL MFOL] x1 x2
 set x_in [cmid $R in]
-set x_pad [expr {$x1 + 0.135}]
 set y_pad_in 1.675
-rect poly $x1 [expr {$y_pad_in - 0.165}] [expr {$x1 + 0.27}] $yF
-pad $x_pad $y_pad_in x
+rect poly [expr {$x_in - 0.135}] [expr {$y_pad_in - 0.165}] [expr {$x_in + 0.135}] $yF
+pad $x_in $y_pad_in x
 rect li [expr {$x_in - 0.085}] [expr {$yR + 0.2}] [expr {$x_in + 0.085}] [expr {$y_pad_in + 0.085}]
 mcon $x_in 1.44
 pin in m1 [expr {$x_in - 0.145}] 1.295 [expr {$x_in + 0.145}] 1.585
@@ -354,28 +367,23 @@ foreach node {vref1 vref2} {
     pin $node m1 [expr {$x - 0.145}] [expr {$yR + 0.065}] [expr {$x + 0.145}] [expr {$yR + 0.355}]
 }
 
-# rst and thr pads below their switches; rst bends left to clear thr
+# rst and thr pads below their switches, mirrored about in so that both couple to it alike
 set y_pad_r [expr {$yR - 0.29}]
-lassign [dict get $R MRST] x1 x2
-set x_rst [expr {$x1 - 0.26}]
-rect poly $x1 [expr {$y_pad_r - 0.165}] $x2 $yR
-rect poly [expr {$x_rst - 0.135}] [expr {$y_pad_r - 0.165}] $x2 [expr {$y_pad_r + 0.165}]
-pad $x_rst $y_pad_r
-mcon $x_rst $y_pad_r
-pin rst m1 [expr {$x_rst - 0.145}] [expr {$y_pad_r - 0.145}] [expr {$x_rst + 0.145}] [expr {$y_pad_r + 0.145}]
-set x_thr [mid $R MTHR]
-rect poly [expr {$x_thr - 0.075}] $y_pad_r [expr {$x_thr + 0.075}] $yR
-pad $x_thr $y_pad_r
-mcon $x_thr $y_pad_r
-pin thr m1 [expr {$x_thr - 0.145}] [expr {$y_pad_r - 0.145}] [expr {$x_thr + 0.145}] [expr {$y_pad_r + 0.145}]
+foreach {gate name side} {MRST rst -1 MTHR thr 1} {
+    lassign [dict get $R $gate] x1 x2
+    set x [expr {$side < 0 ? $x1 - 0.26 : $x2 + 0.26}]
+    rect poly $x1 [expr {$y_pad_r - 0.165}] $x2 $yR
+    rect poly [expr {min($x - 0.135, $x1)}] [expr {$y_pad_r - 0.165}] [expr {max($x + 0.135, $x2)}] [expr {$y_pad_r + 0.165}]
+    pad $x $y_pad_r
+    mcon $x $y_pad_r
+    pin $name m1 [expr {$x - 0.145}] [expr {$y_pad_r - 0.145}] [expr {$x + 0.145}] [expr {$y_pad_r + 0.145}]
+}
 
-# vdd of the follower's drain, down to the bottom rail and up the left edge in metal2
+# vdd of the follower's drain, from the vdd rail down the left edge in metal2
 set x [cmid $FL vdd_f]
-rect li [expr {$x - 0.085}] 0.07 [expr {$x + 0.085}] [expr {$yF + 0.2}]
-mcon $x 0.15
-via1 $x 0.15
-rect m2 -0.45 0.01 $x 0.29
-rect m2 -0.45 0.01 -0.17 $y_vdd
+mcon $x [expr {$yF + 0.42}]
+via1 $x [expr {$yF + 0.42}]
+rect m2 -0.45 [expr {$yF + 0.26}] -0.17 $y_vdd
 via1 -0.31 $y_vdd
 
 # Auto-zero switch: out end to the out line, fb, az and az_n
@@ -407,16 +415,18 @@ pad $x $y
 mcon $x $y
 pin az m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 
-# MIM: bottom plate on fol_out, top plate on disc_in
-set cx1 1.75
-set cy1 0.60
+# MIM over the kick device: bottom plate on fol_out, top plate on disc_in
+set cx1 1.80
+set cy1 0.55
 set cx2 [expr {$cx1 + 2.09}]
 set cy2 [expr {$cy1 + 2.09}]
 rect m3 [expr {$cx1 - 0.14}] [expr {$cy1 - 0.14}] [expr {$cx2 + 0.14}] [expr {$cy2 + 0.14}]
-rect m3 [expr {$x_bot - 0.165}] [expr {$yF + 0.045}] $cx1 [expr {$yF + 0.375}]
+rect m3 [expr {$x_bot - 0.165}] [expr {$y_bot - 0.165}] $cx1 [expr {$y_bot + 0.165}]
+rect m3 [expr {$x_top - 0.165}] [expr {$y_top - 0.165}] $cx1 [expr {$y_top + 0.165}]
 rect mimcap $cx1 $cy1 $cx2 $cy2
-rect m4 [expr {$cx1 + 0.195}] [expr {$cy1 + 0.195}] [expr {$cx2 - 0.195}] [expr {$cy2 - 0.195}]
-rect mimcapcontact [expr {$cx1 + 0.2}] [expr {$cy1 + 0.2}] [expr {$cx2 - 0.2}] [expr {$cy2 - 0.2}]
+# top plate contact in the corner nearest disc_in's route, so that little metal4 lies over the plate
+rect m4 [expr {$cx2 - 0.805}] [expr {$cy2 - 0.805}] [expr {$cx2 - 0.195}] [expr {$cy2 - 0.195}]
+rect mimcapcontact [expr {$cx2 - 0.8}] [expr {$cy2 - 0.8}] [expr {$cx2 - 0.2}] [expr {$cy2 - 0.2}]
 
 # disc_in from the top plate to the metal1 line
 set x_land 4.00
@@ -426,13 +436,8 @@ via3 $x_land $y_gap
 rect m3 [expr {$x_land - 0.25}] [expr {$y_gap - 0.25}] [expr {$x_land + 0.25}] [expr {$y_gap + 0.25}]
 via2 $x_land $y_gap
 via1 $x_land $y_gap
-pin disc_in m1 $x_in1 [expr {$y_gap - 0.07}] 6.44 [expr {$y_gap + 0.07}]
 
-# Supply labels
-pin vdd m1 -0.45 [expr {$y_vdd - 0.15}] 8.70 [expr {$y_vdd + 0.15}]
-pin vss m1 0 [expr {$y_vss - 0.15}] 8.60 [expr {$y_vss + 0.15}]
-
-# Check with Magic's full rules and write the views
+# Check with Magic's full rules, then write the views
 select top cell
 drc style drc(full)
 drc on
