@@ -7,8 +7,9 @@ LAYOUT_GDS := build/layout/fe_core.gds
 
 .PHONY: layout layout-png
 
-# GDS and .mag of fe_core, and the schematic that LVS compares it with
-layout: $(LAYOUT_GDS) build/netlist/fe_core.spice
+# GDS and .mag of fe_core, the schematic that LVS compares it with, and the
+# leaf netlists that the auto-zero loop bench of signoff/fe_core.toml includes
+layout: $(LAYOUT_GDS) build/netlist/fe_core.spice netlists
 
 $(LAYOUT_GDS): layout/fe_core.tcl
 	@mkdir -p $(@D)
