@@ -386,34 +386,42 @@ via1 $x [expr {$yF + 0.42}]
 rect m2 -0.45 [expr {$yF + 0.26}] -0.17 $y_vdd
 via1 -0.31 $y_vdd
 
-# Auto-zero switch: out end to the out line, fb, az and az_n
+# Auto-zero switch: out and fb bridged over their dummies in metal2, az above, az_n below
+# No li runs over a dummy gate and az_n's link stays well below the strip, because the
+# dummies are trimmed against the switch's own charge and every aF from az or az_n to
+# fb or out moves the threshold.
 foreach {a b} {out_a out_b fb_a fb_b} {
-    lassign [dict get $AZ $a.c] x1
-    lassign [dict get $AZ $b.c] - x2
-    rect li $x1 [expr {$yF + 0.045}] $x2 [expr {$yF + 0.375}]
+    foreach node [list $a $b] {
+        mcon [cmid $AZ $node] [expr {$yF + 0.21}]
+        via1 [cmid $AZ $node] [expr {$yF + 0.21}]
+    }
+    rect m2 [cmid $AZ $a] [expr {$yF + 0.14}] [cmid $AZ $b] [expr {$yF + 0.28}]
 }
 set x [cmid $AZ out_a]
-mcon $x [expr {$yF + 0.21}]
-via1 $x [expr {$yF + 0.21}]
 rect m2 [expr {$x - 0.07}] [expr {$yF + 0.21}] [expr {$x + 0.07}] $y_vdd
 set x [cmid $AZ fb_a]
-mcon $x [expr {$yF + 0.21}]
 pin fb m1 [expr {$x - 0.145}] [expr {$yF + 0.065}] [expr {$x + 0.145}] [expr {$yF + 0.355}]
+
+# az pad above the switch
+set x [mid $AZ MS]
+set y [expr {$yF + 0.42 + 0.275}]
+rect poly [expr {$x - 0.145}] [expr {$yF + 0.42}] [expr {$x + 0.145}] $y
+pad $x $y x
+mcon $x $y
+pin az m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+
+# az_n pads below the dummies, joined further down
+set y 1.20
 foreach gate {MDO MDF} {
     set x [mid $AZ $gate]
     rect poly [expr {$x - 0.075}] $y_pad_f [expr {$x + 0.075}] $yF
     pad $x $y_pad_f
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] $y_pad_f
 }
-rect li [mid $AZ MDO] [expr {$y_pad_f - 0.165}] [mid $AZ MDF] [expr {$y_pad_f + 0.165}]
-set x [mid $AZ MDO]
-mcon $x $y_pad_f
-pin az_n m1 [expr {$x - 0.145}] [expr {$y_pad_f - 0.145}] [expr {$x + 0.145}] [expr {$y_pad_f + 0.145}]
+rect li [mid $AZ MDO] [expr {$y - 0.085}] [mid $AZ MDF] [expr {$y + 0.085}]
 set x [mid $AZ MS]
-set y [expr {$y_pad_f - 0.5}]
-rect poly [expr {$x - 0.145}] $y [expr {$x + 0.145}] $yF
-pad $x $y
 mcon $x $y
-pin az m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+pin az_n m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
 
 # MIM over the kick device: bottom plate on fol_out, top plate on disc_in
 set cx1 1.80
