@@ -6,6 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := fe_input fe_disc fe_bias fe_outbuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/frontend.toml
+CONFIGS := signoff/frontend.toml signoff/fe_core.toml
 
 .PHONY: all frame netlists views pytest signoff test results clean
 
@@ -15,7 +16,7 @@ all: frame
 frame: views
 	signoff sim $(CONFIG) frame --corner tt | grep -E '^(frame|row) '
 
-views: netlists seq-phases seq-cosim
+views: netlists layout seq-phases seq-cosim
 
 netlists: $(NETLISTS)
 
@@ -47,8 +48,9 @@ hand-%: views
 pytest:
 	python3 -m pytest -q tests
 
+# every configuration, whole; a failing one stops the target after all have run
 signoff: views
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 

@@ -9,11 +9,6 @@ xcore vdd vss in vref1 vref2 rst thr fol tail vbp az az_n lat lat_n hold hold_n 
 xbias vdd vss vref1 bias fast vbp tail fe_bias
 xoutbuf vdd vss out hold_n hit fe_outbuf
 
-* estimated wire loads of the core on its ports, while it is a schematic
-cwire_in in vss 0.4f
-cwire_disc disc_in vss 0.3f
-cwire_out out vss 0.5f
-
 * estimated wire loads outside the core
 cwire_tail tail vss 1f
 cwire_vbp vbp vss 2f
