@@ -26,6 +26,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 include mk/sequencer.mk
+include mk/corners.mk
 
 pytest:
 	python3 -m pytest -q tests
