@@ -15,14 +15,19 @@
 .param t_hold_on={t_read+11*t_half}
 .param t_balance={t_az_off+5n}
 .csparam t_stop={t_read+12*t_half}
-.csparam t_start={t_az_off+t_half}
-.csparam t_end={t_lat_on}
-.csparam interval_share={3/4}
 .csparam t_decided={t_read+12*t_half}
 .csparam half_vdd={vdd/2}
 
+* drift window
+* The first half-slot after az off is left out, because the follower and the
+* auto-zero release are still settling there, and the drift is scaled to the
+* whole four half-slots.
+.csparam t_start={t_az_off+t_half}
+.csparam t_end={t_lat_on}
+.csparam interval_share={3/4}
+
 * phase lines into the row drivers: idle after reset, then a read whose rst
-* stays low, so only leakage and the balancing charge move disc_in
+* stays low, so that no signal step reaches disc_in
 vbias_q bias_q 0 pwl(0 0 {t_read} 0 {t_read+1n} {vdd})
 vfol_q fol_q 0 pwl(0 0 {t_read} 0 {t_read+1n} {vdd})
 vaz_q az_q 0 pwl(0 0 {t_az_on} 0 {t_az_on+1n} {vdd} {t_az_off} {vdd} {t_az_off+1n} 0)
