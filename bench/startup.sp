@@ -31,34 +31,69 @@ vfast_q fast_q 0 {vdd*fast}
 * bit held from the previous read
 .ic v(xdut.disc_in)={prior_bit*vdd}
 
-* follower and inverter 1 header currents where az would open, and at the end
-* The probes name devices of the schematic, which an extracted core renumbers.
-.meas tran vbp_idle find v(xdut.vbp) at={t_read}
-.meas tran fol_at_az_off find @m.xdut.xcore.xinput.xmfol.msky130_fd_pr__nfet_01v8_lvt[id] at={t_az_off}
-.meas tran inv_at_az_off find @m.xdut.xcore.xdisc.xmh1.msky130_fd_pr__pfet_01v8[id] at={t_az_off}
-.meas tran fol_before find @m.xdut.xcore.xinput.xmfol.msky130_fd_pr__nfet_01v8_lvt[id] at={t_final-10*t_half}
-.meas tran inv_before find @m.xdut.xcore.xdisc.xmh1.msky130_fd_pr__pfet_01v8[id] at={t_final-10*t_half}
-.meas tran fol_final find @m.xdut.xcore.xinput.xmfol.msky130_fd_pr__nfet_01v8_lvt[id] at={t_final}
-.meas tran inv_final find @m.xdut.xcore.xdisc.xmh1.msky130_fd_pr__pfet_01v8[id] at={t_final}
-.meas tran fol_na param='fol_final*1e9'
-.meas tran inv_na param='abs(inv_final)*1e9'
+.csparam t_read={t_read}
+.csparam t_az_on={t_az_on}
+.csparam t_az_off={t_az_off}
+.csparam t_before={t_final-10*t_half}
+.csparam t_final={t_final}
 
-* settling as a share of the final current
-.meas tran fol_settle_pct param='100*abs(fol_at_az_off/fol_final-1)'
-.meas tran inv_settle_pct param='100*abs(inv_at_az_off/inv_final-1)'
-.meas tran settle_pct param='max(fol_settle_pct, inv_settle_pct)'
-
-* check that the end is settled
-.meas tran final_change_pct param='100*max(abs(fol_before/fol_final-1), abs(inv_before/inv_final-1))'
-
-* vbp as az closes, against its final level
-.meas tran vbp_at_az_on find v(xdut.vbp) at={t_az_on}
-.meas tran vbp_final find v(xdut.vbp) at={t_final}
-.meas tran vbp_error_mv param='1000*abs(vbp_at_az_on-vbp_final)'
-
-.save v(xdut.vbp) @m.xdut.xcore.xinput.xmfol.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xdisc.xmh1.msky130_fd_pr__pfet_01v8[id]
+.save v(xdut.vbp) i(vsupply)
++ @m.xdut.xbias.xmdiode.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbias.xmsinkunit0.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xbias.xmsinkunit1.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xbias.xmsinkunit2.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xbias.xmsinkunit3.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 .control
 set num_threads=1
+run
+
+* follower and inverter 1 currents from the schematic fe_bias and the supply
+* The core is extracted, so its devices are renumbered. The follower's current is
+* read in the sink units of fe_bias, and inverter 1's is the vdd current less the
+* vbp leg's and the follower's, because every other branch is off during auto-zero.
+let follower = @m.xdut.xbias.xmsinkunit0.msky130_fd_pr__nfet_g5v0d10v5[id]
+let follower = follower + @m.xdut.xbias.xmsinkunit1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let follower = follower + @m.xdut.xbias.xmsinkunit2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let follower = follower + @m.xdut.xbias.xmsinkunit3.msky130_fd_pr__nfet_g5v0d10v5[id]
+let inverter = -i(vsupply) - abs(@m.xdut.xbias.xmdiode.msky130_fd_pr__pfet_01v8[id]) - follower
+
+* read each where az opens, ten half-slots before the end, and at the end
+let fol_at_az_off = -1
+let inv_at_az_off = -1
+let fol_before = -1
+let inv_before = -1
+let fol_final = -1
+let inv_final = -1
+meas tran fol_at_az_off find follower at=$&t_az_off
+meas tran inv_at_az_off find inverter at=$&t_az_off
+meas tran fol_before find follower at=$&t_before
+meas tran inv_before find inverter at=$&t_before
+meas tran fol_final find follower at=$&t_final
+meas tran inv_final find inverter at=$&t_final
+if fol_final <= 0 or inv_final <= 0 or fol_at_az_off < 0 or inv_at_az_off < 0
+  echo "startup: a current was not measured or is not positive"
+  quit 1
+end
+let fol_na = fol_final*1e9
+let inv_na = inv_final*1e9
+echo "fol_na = $&fol_na"
+echo "inv_na = $&inv_na"
+
+* settling as a share of the final current, and a check that the end is settled
+let fol_settle_pct = 100*abs(fol_at_az_off/fol_final-1)
+let inv_settle_pct = 100*abs(inv_at_az_off/inv_final-1)
+let settle_pct = max(fol_settle_pct, inv_settle_pct)
+let final_change_pct = 100*max(abs(fol_before/fol_final-1), abs(inv_before/inv_final-1))
+echo "fol_settle_pct = $&fol_settle_pct"
+echo "inv_settle_pct = $&inv_settle_pct"
+echo "settle_pct = $&settle_pct"
+echo "final_change_pct = $&final_change_pct"
+
+* vbp as az closes, against its final level
+meas tran vbp_at_az_on find v(xdut.vbp) at=$&t_az_on
+meas tran vbp_final find v(xdut.vbp) at=$&t_final
+let vbp_error_mv = 1000*abs(vbp_at_az_on-vbp_final)
+echo "vbp_error_mv = $&vbp_error_mv"
 .endc
 .end
