@@ -1,5 +1,6 @@
 """Phase file generator tests."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -45,21 +46,40 @@ def test_known_answer():
     assert ".param t_half={fast == 1 ? 125n : 500n}" in text
     assert ".param t_window={16*t_half}" in text
     assert source_line(text, "az").startswith(
-        "Vph_az az 0 PWL(0 0 {t_read1+1*t_half} 0 {t_read1+1*t_half+1n} {vdd} "
+        "Vph_az az_q 0 PWL(0 0 {t_read1+1*t_half} 0 {t_read1+1*t_half+1n} {vdd} "
         "{t_read1+5*t_half} {vdd} {t_read1+5*t_half+1n} 0 {t_read2+1*t_half} 0")
     assert source_line(text, "hold_n").startswith(
-        "Vph_hold_n hold_n 0 PWL(0 0 {t_read1} 0 {t_read1+1n} {vdd} "
+        "Vph_hold_n hold_n_q 0 PWL(0 0 {t_read1} 0 {t_read1+1n} {vdd} "
         "{t_read1+11*t_half} {vdd} {t_read1+11*t_half+1n} 0")
-    assert source_line(text, "fast") == "Vph_fast fast 0 PWL(0 0 {t_read1} 0 {t_read1+1n} {vdd*fast})"
+    assert source_line(text, "fast") == "Vph_fast fast_q 0 PWL(0 0 {t_read1} 0 {t_read1+1n} {vdd*fast})"
 
 
 def test_thr_falls_before_the_setup_read_resets():
     text = phases.render(phases.parse_log(edge_log()))
     assert source_line(text, "thr") == (
-        "Vph_thr thr 0 PWL(0 {vdd} {t_read1} {vdd} {t_read1+1n} 0 "
+        "Vph_thr thr_q 0 PWL(0 {vdd} {t_read1} {vdd} {t_read1+1n} 0 "
         "{t_read1+13*t_half} 0 {t_read1+13*t_half+1n} {vdd} {t_read1+14*t_half} {vdd} {t_read1+14*t_half+1n} 0 "
         "{t_read2+13*t_half} 0 {t_read2+13*t_half+1n} {vdd} {t_read2+14*t_half} {vdd} {t_read2+14*t_half+1n} 0 "
         "{t_read3+13*t_half} 0 {t_read3+13*t_half+1n} {vdd} {t_read3+14*t_half} {vdd} {t_read3+14*t_half+1n} 0)")
+
+
+def test_sources_drive_the_row_lines():
+    text = phases.render(phases.parse_log(edge_log()))
+    nodes = {line.split()[0]: line.split()[1] for line in text.splitlines() if line.startswith("Vph_")}
+    assert nodes == {f"Vph_{name}": f"{name}_q" for name in phases.NAMES}
+
+    # every driven node is the input of the row line of the same phase
+    shared = (ROOT / "bench/pixel.inc").read_text()
+    lines = re.findall(r"^xline_(\w+) (\w+) (\w+) vdig row_line$", shared, re.MULTILINE)
+    assert sorted(lines) == sorted((name, f"{name}_q", name) for name in phases.NAMES)
+
+
+def test_read_order_does_not_matter():
+    lines = edge_log().splitlines()
+    slow = next(index for index, line in enumerate(lines) if line.startswith("read slow"))
+    swapped = "\n".join(lines[:1] + lines[slow:] + lines[1:slow]) + "\n"
+    assert swapped.index("read slow") < swapped.index("read fast")
+    assert phases.render(phases.parse_log(swapped)) == phases.render(phases.parse_log(edge_log()))
 
 
 def test_modes_that_differ_fail():
