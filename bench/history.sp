@@ -4,7 +4,7 @@
 .include pixel.inc
 
 .param fast=1 frame_us=100 charge_fc=0.3 prior_fc=0
-.option gmin=1e-15 reltol=1e-4 abstol=1e-14 chgtol=1e-18 method=gear
+.option gmin=1e-15 reltol=1e-5 abstol=1e-14 chgtol=1e-18 method=gear
 
 * phases: a set-up read, a frame of prior_fc, a read, a frame of charge_fc, the read that decides
 .param t_read1=1u

@@ -7,13 +7,13 @@
 .csparam search_stop={t_decide+t_window+300n}
 .csparam search_half_vdd={vdd/2}
 
-* The search halves 0 to 0.6 fC nine times, one transient each, to a step of
-* 0.0012 fC. A bracket end is simulated only when no bit was seen on its side,
+* The search halves 0.05 to 0.45 fC eight times, one transient each, to a step
+* of 0.0016 fC. A bracket end is simulated only when no bit was seen on its side,
 * and a threshold outside the bracket stops the run.
 .control
-set search_halvings = 9
-let search_low_start = 0
-let search_high_start = 0.6
+set search_halvings = 8
+let search_low_start = 0.05
+let search_high_start = 0.45
 
 * one case, or one for each value of the deck's search_param
 if $?search_param
@@ -69,11 +69,12 @@ foreach search_case $search_cases
     if bit > $&search_half_vdd
       let high = charge
       let high_seen = 1
+      echo "search: $&charge fC, bit 1"
     else
       let low = charge
       let low_seen = 1
+      echo "search: $&charge fC, bit 0"
     end
-    echo "search: $&charge fC, bit $&bit"
   end
 
   * confirm an end of the bracket that no bit has bounded
@@ -83,8 +84,12 @@ foreach search_case $search_cases
     tran 2n $&search_stop 0 200n
     let bit = -1
     meas tran bit find v(hit) at=$&search_decided
-    if bit < -0.5 or bit > $&search_half_vdd
-      echo "search: threshold below $&search_low_start fC or no bit"
+    if bit < -0.5
+      echo "search: no bit at $&search_low_start fC"
+      quit 1
+    end
+    if bit > $&search_half_vdd
+      echo "search: threshold below $&search_low_start fC"
       quit 1
     end
   end
@@ -94,8 +99,12 @@ foreach search_case $search_cases
     tran 2n $&search_stop 0 200n
     let bit = -1
     meas tran bit find v(hit) at=$&search_decided
+    if bit < -0.5
+      echo "search: no bit at $&search_high_start fC"
+      quit 1
+    end
     if bit < $&search_half_vdd
-      echo "search: threshold above $&search_high_start fC or no bit"
+      echo "search: threshold above $&search_high_start fC"
       quit 1
     end
   end
