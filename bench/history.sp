@@ -4,6 +4,8 @@
 .include pixel.inc
 
 .param fast=1 frame_us=100 charge_fc=0.3 prior_fc=0
+* At reltol 1e-4 the solver's error on the floating disc_in reaches about 0.15 mV
+* before the latch at tt (0.002 fC of threshold), so the search decks run at 1e-5.
 .option gmin=1e-15 reltol=1e-5 abstol=1e-14 chgtol=1e-18 method=gear
 
 * phases: a set-up read, a frame of prior_fc, a read, a frame of charge_fc, the read that decides

@@ -4,6 +4,8 @@
 .include pixel.inc
 
 .param fast=1 frame_us=200 charge_fc=0.3
+* At reltol 1e-4 the solver's error on the floating disc_in reaches about 0.15 mV
+* before the latch at tt (0.002 fC of threshold), so the search decks run at 1e-5.
 .option gmin=1e-15 reltol=1e-5 abstol=1e-14 chgtol=1e-18 method=gear
 
 * phases from the sequencer's own edges: a set-up read, the frame, the read that decides
@@ -22,8 +24,10 @@ set num_threads=1
 save v(hit) v(xdut.disc_in)
 .endc
 
+* one search
 .include search.inc
 
+* threshold, its step and the auto-zero level
 .control
 echo "qthr_fc = $qthr"
 echo "qthr_step_fc = $qthr_step"
