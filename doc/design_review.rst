@@ -58,8 +58,9 @@ First review
        inverter 2 lowers the threshold, worst in slow mode at ff_hot.
      - Inverter 2's NMOS enable is a stack of two devices, and its PMOS enable
        and bypass are long devices.
-     - Row threshold at ff_hot in slow mode. The separate drift bench with az
-       and lat off is pending (drift_bench), as it comes with the corner work.
+     - Row disc_in_drift (drift bench: disc_in held at its trip point with az
+       and lat off, every corner, both modes, bound 0.55 mV from the 0.01 fC
+       budget line) and row threshold at ff_hot in slow mode.
    * - R6
      - The sequencer sampled frame_start as a level, so a held frame_start
        re-armed a read that froze biased when the clock stopped. A missing
@@ -85,8 +86,10 @@ First review
        ss_cold, so the bias came up late in the read.
      - The follower's current source copies the vref1-gated unit directly,
        and only vbp has to settle.
-     - Rows latch and threshold at ss_cold in both modes. The vbp start-up
-       bench is pending (vbp_startup_bench).
+     - Row startup_settle (startup bench: from idle with vbp at vdd, the
+       follower's and inverter 1's currents at az off within 2% of their final
+       values, every corner, both modes, either held bit), and rows latch and
+       threshold at ss_cold in both modes.
    * - R9
      - The noise estimate lands at the 60 e- stretch row once the follower's
        gain is counted.
@@ -97,8 +100,8 @@ First review
        CPU.
      - The 20 seeds run at tt in CI, and at ss_cold and ff_hot by a make
        target outside CI.
-     - The make target is pending (mismatch_corners). CI time is in the
-       README.
+     - ``make mismatch`` (20 seeds at ss_cold and ff_hot in both modes),
+       recorded in the README. CI time is in the README.
 
 Second review
 -------------
@@ -118,8 +121,10 @@ Second review
      - Rule for the drawn core: fe_core gets a configuration of kind analog
        with DRC, LVS and extraction, and the frame, threshold and function
        decks simulate the extracted core inside fe_pixel.
-     - Pending (core_layout). Every transistor row is met on the schematic
-       only until then.
+     - ``signoff/fe_core.toml`` (DRC in both decks, LVS, extraction,
+       core_area, az_stability on the extracted core). In
+       ``signoff/frontend.toml`` fe_core has its layout, so frame, threshold,
+       function, history, drift, startup and az_loop run on the extracted core.
    * - S2
      - With a gated clock, a frame_start that spans the whole read window is
        never seen low by a clock edge, so only the first read starts.
@@ -127,3 +132,87 @@ Second review
        low between windows re-arms it with no clock running.
      - Row sequencer_rearm. The frame and function benches also hold
        frame_start high across each whole window.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and decks, with its frame waveforms at tt
+and ss_cold and block runs of noise, area and sensitivity. Every finding came
+from the schematic netlists of that cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - id
+     - finding
+     - change
+     - covered by
+   * - R11
+     - The threshold and history benches drove the pixel with ideal 1 ns
+       phases, while the matrix drives it through kit buffers and row lines,
+       and the auto-zero dummies were trimmed on ideal edges. On the real drive
+       the pixel switched 0.01 to 0.02 fC lower.
+     - Both benches drive the row lines of the shared include
+       ``bench/pixel.inc`` with the sequencer's own edges, as frame and
+       function do.
+     - Rows threshold, threshold_sigma and threshold_history on the row drive.
+       A charge sweep of the frame bench at tt in fast mode switches between
+       0.2105 and 0.2110 fC where the threshold bench brackets 0.2094 to
+       0.2109 fC (schematic, before dvref was chosen again).
+   * - R12
+     - The search resolved 0.0094 fC, too coarse for threshold_history
+       (0.01 fC) and model_agreement (0.03 fC), and its copies did not check
+       each measure.
+     - One search, ``bench/search.inc``, halves 0.05 to 0.45 fC eight times
+       (0.0016 fC), checks every measure and prints its step beside each
+       threshold. The decks run at reltol 1e-5 because the floating disc_in
+       was 0.002 fC off at 1e-4.
+     - Rows threshold and threshold_history, each with qthr_step_fc in the
+       run log. threshold_history is met at every corner in both modes.
+   * - R13
+     - The threshold sat within 0.01 to 0.02 fC of its floor at the fast
+       corner, and layout capacitance on in would raise it by 0.048 fC per fF.
+     - The core keeps in short (0.50 fF extracted). dvref was chosen once on
+       the extracted core with the row drive, 64.6 mV for 0.26 fC at tt in
+       fast mode with 200 us frames, and is held everywhere else.
+     - Row threshold on the extracted core at every corner in both modes, and
+       ``make sweep`` over every supply and temperature at each process,
+       recorded in the README.
+   * - R14
+     - The follower's long current-source units took 60% of the core, which
+       came to about 13 x 13 um.
+     - The units sit in fe_bias and sink the follower's current through the
+       tail port of fe_core.
+     - Row core_area of ``signoff/fe_core.toml`` (at most 100 um2).
+   * - R15
+     - The noise estimate was 65 e- against the 60 e- stretch row.
+     - Each term is to come from block runs in the model.
+     - Pending (model): the noise row needs the model.
+   * - R16
+     - az_loop copied the insides of fe_core, so it could not run on the drawn
+       core.
+     - fb and disc_in are ports of fe_core, joined in fe_pixel, and az_loop
+       instantiates fe_core with the loop open between them.
+     - Row az_stability of both configurations, on the extracted core.
+   * - R17
+     - Four decks repeated the supplies, references, sensor, pixel and hit
+       load, the search was written twice, the function bench spelt out 13
+       windows, and every deck named the kit's path.
+     - One shared include, one search, a function bench whose clock is built
+       by a loop in its control section, and models from ``$PDK_ROOT``.
+     - Every deck runs under ``signoff sim``. Decks without the co-simulated
+       sequencer run by hand with ngspice from ``bench``, and
+       ``make hand-DECK`` runs any deck by hand.
+   * - R18
+     - The xschem leaves placed each device with a label on every pin and no
+       wires, and their junction areas were fixed numbers.
+     - The leaves are drawn with wires, and each device's areas follow W.
+     - ``make netlists`` gives the same devices, nets and sizes as before.
+   * - R19
+     - A clock that stops within a read freezes the phases with bias and fol
+       on, and a frame_start held over a second window gives no read and no
+       flag.
+     - A rule for a read that loses its clock belongs to the sequencer's
+       self-checking bench.
+     - Pending (sequencer_bench).

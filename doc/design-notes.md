@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the first cut was built, with its cause and the fix that is now in the sources. Figures of a single block come from block decks run on the schematic while designing, which are not part of the repository. Figures of the whole pixel come from the committed benches, on the schematic.
+Each entry is a failure met while the pixel was built, with its cause and the fix that is now in the sources. Figures of a single block come from block decks run while designing, which are not part of the repository. Figures of the whole pixel come from the committed benches. Entries of the first cut name the schematic, and later entries say whether they come from the schematic or the extracted core.
 
 ## Circuit
 
@@ -23,6 +23,22 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Switch mismatch.** The kit scales the Vth mismatch of a minimum nfet_01v8 by about four. With nfet_01v8 dummies the block's threshold sigma was 3.6 mV on disc_in. lvt dummies bring it to 2.1 to 2.4 mV, and the whole pixel's threshold sigma is 0.014 fC against the 0.03 fC limit.
 
 **Threshold far from its nominal.** With the first dvref of 40 mV the threshold was 0.11 fC at tt and 0.02 fC at ff_hot, because the switch injection offset on disc_in was about 4 mV at tt and 8 mV at ff_hot before the trim. After the trim dvref was set once at tt in fast mode with 200 us frames (60 mV), which puts every corner between 0.17 and 0.31 fC.
+
+**Threshold below its floor after the core was split.** When the follower's sink units moved into fe_bias and the estimated 0.5 fF on fol_out went with fe_core's wire loads, the threshold at ff_hot in fast mode fell from 0.173 to 0.145 fC on the schematic, below the 0.15 fC limit (threshold bench, ideal drive). The extracted core now carries its real loads (1.76 fF on fol_out, 1.74 fF on disc_in, 0.50 fF on in), and dvref was chosen once more on it with the row drive (64.6 mV for 0.26 fC at tt), which puts ff_hot at 0.19 fC.
+
+**Charge sharing onto the floating disc_in.** Between az off and lat on, the node between inverter 2's enable and its input device sits at about 1.05 V and shares charge onto disc_in through MP2 as out moves. On the schematic this drifted disc_in by 0.81 mV at ss_cold in fast mode, over the 0.55 mV bound of the drift row (about 0.01 fC of threshold). Putting the enables next to disc_in cut the drift to 0.46 mV, but the lat edge then kicked disc_in directly and moved the balance charge by 0.05 to 0.085 fC, so that order was dropped. On the extracted core, whose disc_in carries 1.74 fF of wiring, the drift is 0.44 mV.
+
+## Layout
+
+**Coupling on in read as droop.** With the follower under inverter 1 and beside the auto-zero switch, in coupled 15 aF to out and 19 aF to disc_in, which move between the two points where the droop is taken, and the droop read 3 mV at tt. The follower and the input switches now sit at the left edge, and the MIM's top-plate contact is a small corner. Both couplings are under 3 aF and the droop is 0.6 mV at tt (extracted core).
+
+**Parasitics of the auto-zero switch.** Local-interconnect straps over the dummy gates and an az_n link beside the strip gave 54 aF from az_n to fb and 64 aF from az_n to out. They moved the threshold at tt by -0.084 fC, found by deleting those capacitors from the extracted netlist. out and fb now cross the dummies in metal2, az is joined above the strip and az_n below it, and az_n to fb is 24 aF.
+
+**Unequal coupling of rst and thr to in.** With one gate pad bent and the other straight, rst coupled 17 aF to in against 6 aF for thr, about 0.02 fC of threshold. The two pads are now mirror images about in, 11.9 aF each.
+
+**Thin select implant.** A sliver of p-select between the substrate tap and the n-well broke psdm.2 in the kit's KLayout deck. The tap now sits under the vss rail.
+
+**Top cell renamed by save.** Magic's `save` with a path renamed the top cell to that path. The script changes into the output folder and saves by name.
 
 ## Sequencer
 
@@ -49,5 +65,15 @@ Each entry is a failure met while the first cut was built, with its cause and th
 **Free-running clock in the function bench.** Generating the function bench's windows with a free-running 4 MHz pulse source gated by a behavioural source put a breakpoint on every clock edge of the 1.2 ms run, even between windows, and the run took 163 s instead of 94 s at tt. The clock is now a PWL source that the control section builds with a loop, one burst of 8 or 32 clocks per window.
 
 **Sequencer image in a run by hand.** ngspice does not expand an environment variable in the d_cosim path, and signoff fills in `$ROOT` only under its own runs, so frame and function failed when run by hand. `make hand-DECK` runs a copy of the bench folder with the project's path filled in.
+
+**Ideal phase edges in the threshold search.** The threshold and history benches drove the pixel with ideal 1 ns ramps, while the matrix drives it through kit buffers and row lines. On the row drive az falls in 0.34 ns and az_n rises in 0.80 ns, 41 ps later (tt), and the threshold moved by -0.011 to -0.023 fC at tt and ss_cold and by +0.003 to +0.005 fC at ff_hot (schematic). Both benches now drive the row lines of the shared bench include.
+
+**Solver error on the floating disc_in.** With disc_in floating between az off and lat on, its level just before lat moved by 211, 284, 318 and 355 uV at reltol 1e-4, 3e-5, 1e-5 and 3e-6 (tt, fast, at the threshold), about 0.002 fC of threshold at 1e-4. A smaller time step changed nothing. The search decks run at reltol 1e-5, which leaves about 0.0006 fC.
+
+**Vectors lost between transients.** In an ngspice control section, a vector made with `let` after a `tran` belongs to that run's plot and is gone after the next `tran`, and `$name_$index` reads a variable called `name_`. The search and the drift bench keep their results in `set` variables with whole names.
+
+**Drift bench with an uncompensated release.** Without charge on in, the auto-zero release step (about 8 mV on disc_in) drove out to a rail and inverter 2's inner node then emptied into disc_in, 4.7 mV at tt. The pixel is never in that state near its threshold, so the drift bench first searches a charge that holds disc_in at its trip point, and takes the drift from one half-slot after az off, once the follower and the release have settled, scaled to the whole interval.
+
+**Device probes on the extracted core.** The start-up bench read the follower's and the header's currents by device name, which the extracted core renumbers, and a behavioural source cannot read a device parameter in ngspice. The follower's current is now read in fe_bias's sink units and inverter 1's is the vdd current less the vbp leg and the follower, in the control section.
 
 **Ringing current probes.** Trapezoidal integration left decaying nA errors on source currents after fast edges. Every deck uses method=gear.
