@@ -7,6 +7,8 @@ LEAVES := fe_input fe_disc fe_bias fe_outbuf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/frontend.toml
 CONFIGS := signoff/frontend.toml signoff/fe_core.toml
+PIXEL_BENCHES := frame threshold function az_loop history drift startup
+RESULTS_VIEWS := $(foreach bench,$(PIXEL_BENCHES),--view "$(bench)=extracted core")
 
 .PHONY: all frame netlists views pytest signoff test results clean
 
@@ -55,10 +57,12 @@ signoff: views
 
 test: pytest signoff
 
-# results table of the last sign-off run, for the README
+# results tables of the last sign-off run, for the README
 results:
 	python3 tools/results.py $(CONFIG) build/signoff/frontend/spec/values.csv \
-	  --run "make test (CI)" --view seq_rearm=RTL -o build/results.md
+	  --run "make test (CI)" --view seq_rearm=RTL $(RESULTS_VIEWS) -o build/results.md
+	python3 tools/results.py signoff/fe_core.toml build/signoff/fe_core/spec/values.csv \
+	  --run "make test (CI)" -o build/results_core.md
 
 clean:
 	rm -rf build

@@ -1,20 +1,11 @@
 # Corner table tests
 
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-import corners  # noqa: E402
+from helpers import write
+import corners
 
 HEADER = "row,where,value,unit,netlist\n"
-
-
-def write(folder, name, text):
-    path = folder / name
-    path.write_text(text)
-    return path
 
 
 @pytest.fixture

@@ -1,18 +1,9 @@
 # Results table tests
 
-import sys
-from pathlib import Path
-
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-import results  # noqa: E402
-
-
-def write(folder, name, text):
-    path = folder / name
-    path.write_text(text)
-    return path
+from helpers import write
+import results
 
 
 @pytest.fixture

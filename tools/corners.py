@@ -6,8 +6,9 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
+
+from configuration import ConfigurationError, read_configuration
 
 MODES = {0: "slow", 1: "fast"}
 
@@ -17,27 +18,12 @@ class CornersError(Exception):
 
 
 def read_config(config, root=Path(".")):
-    """Corners by name and [[spec]] rows by name, from a configuration and the files it includes."""
-    corners, rows, seen = {}, {}, set()
-
-    def read(path):
-        if path in seen:
-            return
-        seen.add(path)
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise CornersError(f"{path}: {error}") from None
-        included = data.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            read(root / name)
-        for corner in data.get("corner", []):
-            corners[corner["name"]] = corner
-        for row in data.get("spec", []):
-            rows[row["name"]] = row
-
-    read(Path(config))
-    return corners, rows
+    """Corners by name and [[spec]] rows by name."""
+    try:
+        corners, rows = read_configuration(config, root)
+    except ConfigurationError as error:
+        raise CornersError(str(error)) from None
+    return corners, {row["name"]: row for row in rows}
 
 
 def parse_where(where, corners):

@@ -5,8 +5,9 @@ import argparse
 import csv
 import math
 import sys
-import tomllib
 from pathlib import Path
+
+from configuration import ConfigurationError, read_configuration
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -16,23 +17,11 @@ class ResultsError(Exception):
 
 
 def read_rows(config, root=Path(".")):
-    """The [[spec]] rows of a configuration and the files it includes, which are named from the project's root."""
-    rows, seen = [], set()
-
-    def read(path):
-        if path in seen:
-            return
-        seen.add(path)
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise ResultsError(f"{path}: {error}") from None
-        for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-            read(root / name)
-        rows.extend(data.get("spec", []))
-
-    read(Path(config))
-    return rows
+    """The [[spec]] rows of a configuration and the files it includes."""
+    try:
+        return read_configuration(config, root)[1]
+    except ConfigurationError as error:
+        raise ResultsError(str(error)) from None
 
 
 def read_values(path):
