@@ -11,7 +11,7 @@ SWEEP_VDD := 1.62,1.8,1.98
 SWEEP_TEMP := 0,27,70
 MISMATCH_CORNERS := ss_cold ff_hot
 MISMATCH_SAMPLES := 20
-CROSSING_ROWS := hit_fast,hit_slow,no_hit,latch,az_stability
+CROSSING_ROWS := hit_fast,hit_slow,no_hit,latch,az_stability,startup_settle
 
 .PHONY: sweep mismatch crossings
 
@@ -40,16 +40,16 @@ mismatch: views
 	  --corners $(subst $(space),$(comma),$(MISMATCH_CORNERS)) --mean-row threshold_mean_modes \
 	  --sigma-row threshold_sigma_modes --samples $(MISMATCH_SAMPLES) -o build/mismatch/mismatch.md
 
-# Frame and auto-zero loop at the crossings of the specification's ranges
+# Frame, auto-zero loop and start-up at the crossings of the specification's ranges
 # ss_cold at both supplies and ff_hot at the low one come from the CI corners;
 # the passives against the transistors need the two corners of mk/corners.toml.
 crossings: views
 	@mkdir -p build/crossings
-	signoff sim $(CORNERS_CONFIG) frame az_loop --corner ss_cold --at vdd=1.62,1.98 \
+	signoff sim $(CORNERS_CONFIG) frame az_loop startup --corner ss_cold --at vdd=1.62,1.98 \
 	  -j $(CORNERS_JOBS) --out build/crossings/slow_cold > build/crossings/slow_cold.log 2>&1; echo "crossings: slow_cold exit $$?"
-	signoff sim $(CORNERS_CONFIG) frame az_loop --corner ff_hot --at vdd=1.62 \
+	signoff sim $(CORNERS_CONFIG) frame az_loop startup --corner ff_hot --at vdd=1.62 \
 	  -j $(CORNERS_JOBS) --out build/crossings/fast_hot > build/crossings/fast_hot.log 2>&1; echo "crossings: fast_hot exit $$?"
-	signoff sim $(CORNERS_CONFIG) frame az_loop --corner ss_cold_rc_low,ff_hot_rc_high \
+	signoff sim $(CORNERS_CONFIG) frame az_loop startup --corner ss_cold_rc_low,ff_hot_rc_high \
 	  -j $(CORNERS_JOBS) --out build/crossings/passives > build/crossings/passives.log 2>&1; echo "crossings: passives exit $$?"
 	$(CORNERS_PYTHON) tools/corners.py crossings $(CORNERS_CONFIG) \
 	  build/crossings/slow_cold/spec/values.csv build/crossings/fast_hot/spec/values.csv build/crossings/passives/spec/values.csv \

@@ -39,7 +39,7 @@ These runs are make targets outside CI, made on {{DATE}} on the extracted core w
 
 {{MISMATCH}}
 
-`make crossings` runs the frame and az_loop benches at the crossings that the specification's ranges allow: slow and cold at both supplies, fast and hot at the low supply, and each process with the passives of the opposite corner (`mk/corners.toml` adds those two corners).
+`make crossings` runs the frame, az_loop and startup benches (the shortest bench of each block) at the crossings that the specification's ranges allow: slow and cold at both supplies, fast and hot at the low supply, and each process with the passives of the opposite corner (`mk/corners.toml` adds those two corners).
 
 {{CROSSINGS}}
 
