@@ -33,15 +33,43 @@ These runs are make targets outside CI, made on {{DATE}} on the extracted core w
 
 `make sweep` runs the threshold bench at 1.62, 1.8 and 1.98 V and at 0, 27 and 70 C at each process, with the CI corner's resistors and capacitors. Each cell gives fast / slow in fC.
 
-{{SWEEP}}
+| process | vdd (V) | 0 C | 27 C | 70 C |
+|---|---|---|---|---|
+| tt | 1.62 | 0.273 / 0.287 | 0.271 / 0.276 | 0.254 / 0.263 |
+| tt | 1.8 | 0.263 / 0.266 | 0.260 / 0.263 | 0.243 / 0.254 |
+| tt | 1.98 | 0.259 / 0.259 | 0.254 / 0.257 | 0.238 / 0.246 |
+| ss (res, cap high) | 1.62 | 0.310 / 0.329 | 0.318 / 0.331 | 0.305 / 0.312 |
+| ss (res, cap high) | 1.8 | 0.301 / 0.318 | 0.309 / 0.313 | 0.294 / 0.301 |
+| ss (res, cap high) | 1.98 | 0.290 / 0.309 | 0.301 / 0.304 | 0.288 / 0.293 |
+| ff (res, cap low) | 1.62 | 0.224 / 0.229 | 0.218 / 0.224 | 0.202 / 0.216 |
+| ff (res, cap low) | 1.8 | 0.216 / 0.218 | 0.210 / 0.215 | 0.196 / 0.207 |
+| ff (res, cap low) | 1.98 | 0.213 / 0.212 | 0.207 / 0.209 | 0.191 / 0.202 |
+
+Over the specification's whole range the threshold lies between 0.191 fC (ff, 1.98 V, 70 C, fast) and 0.331 fC (ss, 1.62 V, 27 C, slow), which leaves 0.041 fC of margin at the floor and 0.020 fC at the ceiling. The extremes are within one search step of the CI corners ff_hot and ss_cold.
 
 `make mismatch` runs the 20 fixed seeds of threshold_sigma at ss_cold and ff_hot in both modes.
 
-{{MISMATCH}}
+| process | corner | mode | mean (fC) | sigma (fC) | mean - 3 sigma | mean + 3 sigma |
+|---|---|---|---|---|---|---|
+| ss | ss_cold | fast | 0.3042 | 0.01636 | 0.2551 | 0.3533 |
+| ss | ss_cold | slow | 0.3223 | 0.01457 | 0.2786 | 0.366 |
+| ff | ff_hot | fast | 0.1857 | 0.02058 | 0.124 | 0.2474 |
+| ff | ff_hot | slow | 0.1952 | 0.01971 | 0.136 | 0.2543 |
+
+Every one of the 80 samples lies inside 0.15 to 0.35 fC, the lowest at 0.155 fC (ff_hot, fast) and the highest at 0.348 fC (ss_cold, slow). The 3 sigma tails reach past the floor at ff_hot and past the ceiling at ss_cold, so at those corners a few pixels per thousand of a large matrix can be expected outside the window. The sigma row of the specification is held at tt in CI.
 
 `make crossings` runs the frame, az_loop and startup benches (the shortest bench of each block) at the crossings that the specification's ranges allow: slow and cold at both supplies, fast and hot at the low supply, and each process with the passives of the opposite corner (`mk/corners.toml` adds those two corners).
 
-{{CROSSINGS}}
+| row | limit | ss, cold, 1.62 V | ss, cold, 1.98 V | ff, hot, 1.62 V | ss, cold, res and cap low | ff, hot, res and cap high |
+|---|---|---|---|---|---|---|
+| hit_fast | >= 1 | 1 | 1 | 1 | 1 | 1 |
+| hit_slow | >= 1 | 1 | 1 | 1 | 1 | 1 |
+| no_hit | <= 0 | 0 | 0 | 0 | 0 | 0 |
+| latch | <= 100 % | 50.3 | 50.25 | 12.95 | 50.24 | 20.94 |
+| az_stability | >= 60 deg | 106.2 | 105.9 | 102.4 | 103.8 | 104.9 |
+| startup_settle | <= 2 % | 0.3779 | 0.353 | 0.03639 | 0.38 | 0.03282 |
+
+Every row held at every crossing (frame, az_loop and startup benches, extracted core).
 
 ## Tools and commands
 
@@ -94,7 +122,7 @@ Idle is hold and lat high and every other line low. thr is low at half-slot 0 on
 
 The threshold is Qthr = C_in x dvref less the offsets that the auto-zero does not remove. The input node holds about 6.9 fF with the follower on (5 fF of sensor). dvref was chosen once at tt in fast mode with 200 us frames, on the extracted core driven through the row lines, for 0.26 fC, and it is held at every corner, mode and mismatch sample (vref2 = vref1 + 64.6 mV). The reset and threshold switches are identical lvt devices that share their drain on in, so their injections cancel to first order. The auto-zero switch is an NMOS on az with a dummy on each side on az_n.
 
-About 0.19 fC of C_in x dvref is taken off by offsets at tt, and that offset follows the switches' overdrive, 0.12 fC at ss_cold and 0.26 fC at ff_hot. It sets the threshold's spread over corners (0.19 to 0.33 fC). The supply and temperature sweep shows the CI corners to be the extremes of the specification's range at each process, so the design is centred on 0.26 fC with 0.04 fC of margin at the floor and 0.02 fC at the ceiling.
+About 0.19 fC of C_in x dvref (0.45 fC at tt) is taken off by offsets that the auto-zero does not remove, and that offset is what spreads the threshold over corners. It grows with the switches' gate overdrive, because the threshold falls as the supply rises at every process and is lowest at the fast, hot corner (see the sweep above). With dvref chosen for 0.26 fC at tt, the threshold stays between 0.19 and 0.33 fC over every supply and temperature at each process, which centres it in the 0.15 to 0.35 fC window with the extra room on the side where the droop of long frames lowers it.
 
 Where the circuit differs from the plan it started from:
 
