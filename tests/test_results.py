@@ -73,3 +73,26 @@ def test_view_of_a_bench(tmp_path, config):
     values = write(tmp_path, "values.csv", "row,where,value,unit,netlist\npower_fast,tt fast=1,12,nW,configured\n")
     text = results.table(results.read_rows(config, tmp_path), results.read_values(values), "run", {"frame": "RTL"})
     assert "| power_fast | frame.pixel_nw | <= 100 nW | 12 |  |  | RTL | run |" in text
+
+
+def test_layout_figure_in_the_typical_column(tmp_path):
+    print("an area of the drawn layout has no corner and is shown once")
+    config = write(tmp_path, "core.toml", """
+[[spec]]
+name = "core_area"
+figure = "fe_core.area_um2"
+max = 100
+unit = "um2"
+""")
+    values = write(tmp_path, "values.csv",
+                   "row,where,value,unit,netlist\ncore_area,the bounding box of fe_core,65.3,um2,layout\n")
+    text = results.table(results.read_rows(config, tmp_path), results.read_values(values), "run")
+    assert "| core_area | fe_core.area_um2 | <= 100 um2 | 65.3 |  |  | drawn layout | run |" in text
+
+
+def test_phrase_without_layout_fails(tmp_path):
+    print("the bounding-box phrase on a simulated netlist is still no corner")
+    values = write(tmp_path, "values.csv",
+                   "row,where,value,unit,netlist\ncore_area,the bounding box of fe_core,65.3,um2,schematic\n")
+    with pytest.raises(results.ResultsError, match="corner"):
+        results.read_values(values)

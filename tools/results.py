@@ -11,6 +11,9 @@ from configuration import ConfigurationError, read_configuration
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
+# signoff's place for a figure of the drawn layout, which no corner bears on
+LAYOUT_WHERE = "the bounding box of "
+
 
 class ResultsError(Exception):
     pass
@@ -37,10 +40,15 @@ def read_values(path):
                     value = float(line["value"])
                 except (TypeError, ValueError):
                     raise ResultsError(f"{path}:{number}: value {line['value']!r} is not a number") from None
-                corner = (line["where"] or "").split(",")[0].split()[0] if line["where"] else ""
+                where = line["where"] or ""
+                corner = where.split(",")[0].split()[0] if where.strip() else ""
+                netlist = line["netlist"]
+                # Show a layout figure once, in the typical corner's column.
+                if where.startswith(LAYOUT_WHERE) and netlist == "layout":
+                    corner, netlist = CORNERS[0], "drawn layout"
                 if corner not in CORNERS:
                     raise ResultsError(f"{path}:{number}: corner of {line['where']!r} is not one of {', '.join(CORNERS)}")
-                entry = found.setdefault(line["row"], {"netlist": line["netlist"], "values": {}})
+                entry = found.setdefault(line["row"], {"netlist": netlist, "values": {}})
                 entry["values"].setdefault(corner, []).append(value)
     except OSError as error:
         raise ResultsError(str(error)) from None
