@@ -150,9 +150,9 @@ Idle is hold and lat high and every other line low. thr is low at half-slot 0 on
 
 ## Design
 
-The threshold is Qthr = C_in x dvref less the offsets that the auto-zero does not remove. The input node holds about 6.9 fF with the follower on (5 fF of sensor). dvref was chosen once at tt in fast mode with 200 us frames, on the extracted core driven through the row lines, for 0.26 fC, and it is held at every corner, mode and mismatch sample (vref2 = vref1 + 64.6 mV). The reset and threshold switches are identical lvt devices that share their drain on in, so their injections cancel to first order. The auto-zero switch is an NMOS on az with a dummy on each side on az_n.
+The threshold is Qthr = C_in x dvref less the offsets that the auto-zero does not remove. The threshold moves by 0.0070 fC per mV of dvref at tt (threshold bench on the extracted core, fast mode, dvref of 64 and 66 mV), so the input node holds about 7.0 fF with the follower on, 5 fF of it the sensor. dvref was chosen once at tt in fast mode with 200 us frames, on the extracted core driven through the row lines, for 0.26 fC, and it is held at every corner, mode and mismatch sample (vref2 = vref1 + 64.6 mV). The reset and threshold switches are identical lvt devices that share their drain on in, so their injections cancel to first order. The auto-zero switch is an NMOS on az with a dummy on each side on az_n.
 
-About 0.19 fC of C_in x dvref (0.45 fC at tt) is taken off by offsets that the auto-zero does not remove, and that offset is what spreads the threshold over corners. It grows with the switches' gate overdrive, because the threshold falls as the supply rises at every process and is lowest at the fast, hot corner (see the sweep above). With dvref chosen for 0.26 fC at tt, the threshold stays between 0.19 and 0.33 fC over every supply and temperature at each process, which centres it in the 0.15 to 0.35 fC window with the extra room on the side where the droop of long frames lowers it.
+About 0.19 fC of C_in x dvref (0.45 fC at tt) is taken off by offsets that the auto-zero does not remove, and that offset is what spreads the threshold over corners. The sweep above points to the switches' gate overdrive as its main term, because the threshold falls as the supply rises at every process and is lowest at the fast, hot corner. The model is to split the offset into its terms. With dvref chosen for 0.26 fC at tt, the threshold stays between 0.19 and 0.33 fC over every supply and temperature at each process, which centres it in the 0.15 to 0.35 fC window with the extra room on the side where the droop of long frames lowers it.
 
 Where the circuit differs from the plan it started from:
 
@@ -167,7 +167,9 @@ Each failure met while building the pixel is in `doc/design-notes.md`, and the d
 
 ![Layout of fe_core](doc/fe_core_layout.png)
 
-The drawn core, fe_core, holds the follower and its switch, the reset and threshold switches, the 10 fF MIM, both inverters and the auto-zero switch, in 9.40 x 6.94 um. `layout/fe_core.tcl` places every device and draws every wire itself. The headers, enables and bypasses of both inverters share one PMOS strip, with inverter 2 a translated copy of inverter 1 and shorted dummies at both ends. MN1 and MN2 sit in matching strips, and inverter 1 carries dummies drawn like inverter 2's stacked enable, so both input devices see the same surroundings. The auto-zero switch sits between its two dummies. The MIM's top plate (disc_in) has nothing switching under or beside it, and the follower and the input switches sit at the left edge, away from out, disc_in and the phase lines of the discriminator. The rst and thr gates are mirror images about in, so both couple 11.9 aF to it.
+The drawn core, fe_core, holds the follower and its switch, the reset and threshold switches, the 10 fF MIM, both inverters and the auto-zero switch, in 9.40 x 6.94 um. `layout/fe_core.tcl` places every device and draws every wire itself. The headers, enables and bypasses of both inverters share one PMOS strip, with inverter 2 a translated copy of inverter 1 and shorted dummies at both ends. MN1 and MN2 sit in matching strips, and inverter 1 carries dummies drawn like inverter 2's stacked enable, so both input devices see the same surroundings. The auto-zero switch sits between its two dummies. The MIM's top plate (disc_in) has nothing switching under or beside it, and the follower and the input switches sit at the left edge, away from out, disc_in and the phase lines of the discriminator. The rst and thr gates are mirror images about in, so both couple 11.9 aF to it in the extracted netlist.
+
+The capacitances below come from `signoff extract signoff/fe_core.toml fe_core` (Magic, capacitance only) on the committed layout.
 
 | net | extracted capacitance | estimate of the schematic |
 |---|---|---|

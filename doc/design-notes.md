@@ -76,4 +76,8 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 
 **Device probes on the extracted core.** The start-up bench read the follower's and the header's currents by device name, which the extracted core renumbers, and a behavioural source cannot read a device parameter in ngspice. The follower's current is now read in fe_bias's sink units and inverter 1's is the vdd current less the vbp leg and the follower, in the control section.
 
+**Planted fault on a netlist that is no longer simulated.** The planted az swap patched fe_core.spice. Once fe_core had its layout, that file became only the schematic that LVS compares, so the patch no longer applied, and even applied it would have changed nothing the benches simulate. The same slip now sits where fe_pixel wires the drawn core, and function_typical still catches it.
+
+**Results table and the drawn core's area.** tools/results.py refused the area row of fe_core's configuration, because signoff places a layout figure at "the bounding box of fe_core" rather than at a corner. The script now shows such a figure once, in the typical column with the view "drawn layout", and still fails on any other place that is not a corner.
+
 **Ringing current probes.** Trapezoidal integration left decaying nA errors on source currents after fast edges. Every deck uses method=gear.
