@@ -6,7 +6,7 @@ SEQ_PYTHON ?= python3
 SEQ_RTL := rtl/fe_sequencer.sv bench/seq_cosim.sv
 SEQ_PHASES := build/phases/phases.inc
 
-.PHONY: seq-cosim seq-edges seq-rearm seq-phases
+.PHONY: seq-cosim seq-edges seq-rearm seq-phases seq-check
 
 # d_cosim image with seq_cosim as the only top
 seq-cosim: build/seq/seq_cosim.vvp
@@ -37,3 +37,20 @@ seq-phases: $(SEQ_PHASES)
 # Re-arm between clock windows
 seq-rearm: build/seq/seq_rearm_tb.vvp
 	$(SEQ_VVP) $< | tee build/seq/seq_rearm.log
+
+# Self-checking bench and reset test
+# Both images are compiled afresh on every run, so a patched copy of the RTL
+# is always the one tested.
+SEQ_CHECKS := check reset
+
+seq-check:
+	@mkdir -p build/seq
+	@for bench in $(SEQ_CHECKS); do \
+	  echo "compiling seq_$${bench}_tb"; \
+	  $(SEQ_IVERILOG) -s seq_$${bench}_tb -o build/seq/seq_$${bench}_tb.vvp \
+	    rtl/fe_sequencer.sv bench/seq_$${bench}_tb.sv || exit 1; \
+	done
+	@for bench in $(SEQ_CHECKS); do \
+	  echo "running seq_$${bench}_tb"; \
+	  $(SEQ_VVP) build/seq/seq_$${bench}_tb.vvp || exit 1; \
+	done
