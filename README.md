@@ -136,7 +136,19 @@ CI (`.ci/run`) installs pytest, checks that the tools are on the machine, runs `
 | fast | digital input | vdd | four times the bias current, registered by the sequencer |
 | hit | digital output | vdd | 1 for a hit, valid while hold is high |
 
-fe_sequencer takes clk (4 MHz, running only in the read window), rst_n, frame_start and speed, and drives the phase lines above. A read starts on the first rising clock edge after a rising edge of frame_start, so a frame_start that is held high, even across a whole clock window, starts one read per rise. speed is registered at that edge and sets the read length. rst_n low forces idle with thr high, which parks the input node at vref2, and the first read after reset is a set-up read whose bit is not valid. A window must hold at least 8 clocks (fast) or 32 clocks (slow), and frame_start must rise at least one clock period before the first clock of the window.
+fe_sequencer, one per matrix, drives the phase lines above from its own inputs and flags each bit with valid.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 4 MHz, running only inside the read window, which must hold at least 8 clocks (fast) or 32 clocks (slow) |
+| rst_n | input | asynchronous reset, active low. It forces idle with thr high, which parks in at vref2, clears valid and fast, and drops a pending read. Every output is 0 or 1 from the first assertion of rst_n on, even while clk, frame_start and speed are still unknown, and those three must be defined before rst_n is released. |
+| frame_start | input | high around each read window. It must rise at least one clock period before the window's first clock and fall after its last one. Each rise starts a fresh read at half-slot 0 on the next rising clock edge, even over a read that lost its clock, and half-slot 0 puts every phase in its read-start state. A read moves only while frame_start stays high. When frame_start falls, bias and fol fall at once without a clock, and a read short of half-slot 15 stops where it is with its other phases held until the next read or reset. |
+| speed | input | high for a fast read, registered on the edge that starts the read. It sets the read length and drives fast. |
+| valid | output | high while hit holds a bit that can be used. It rises with hold at half-slot 11 of a read whose previous read ran through its thr pulse (half-slots 13 and 14, which return in to vref2), and falls at the start of every read and under reset. |
+
+The first read after reset is a set-up read whose bit is not valid, and so is the read after one that stopped before half-slot 14. Extra clocks never start a second read, and a window that gets no clock at all leaves its read pending for the next window's first rising edge. A frame_start held high over a second window has no rise, so that window makes no read. hit then keeps the last read's bit and valid keeps its level, so the matrix would take the same bit twice, and it must lower frame_start between windows. A read that loses its clock under a held frame_start keeps bias and fol on and resumes with the next clocks. Reset is the one case in which the non-overlap pairs switch together (rst and az fall as thr and lat rise), because it needs no clock. bias is off at that instant and the bit is not valid afterwards.
+
+The reset test (`make seq-check`) powers up one sequencer in each mode with every input unknown, asserts rst_n, and runs the set-up read and one more read. It checks every output every 5 ns and after every change, from the first assertion of rst_n to the end, and counts each output found unknown (x or z) at a check.
 
 ## Read sequence
 
