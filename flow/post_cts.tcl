@@ -1,0 +1,9 @@
+# Repair after the clock tree
+
+set ::clock_tree_built 1
+read_sdc $::env(FE_SEQUENCER_SDC)
+
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
