@@ -50,10 +50,13 @@ if ! orfs finish > flow.log 2>&1; then
   fail "the stock flow failed"
 fi
 
-# The kit's deck asks for 4 threads, so run a copy on one.
-echo "flow: KLayout DRC of the final GDS"
-sed 's/^threads([0-9]\+)$/threads(1)/' "$flow_home/platforms/sky130hd/drc/sky130hd.lydrc" > drc.lydrc
-grep -q '^threads(1)$' drc.lydrc || fail "no thread setting in the kit's DRC deck"
+# The flow's deck asks for 4 threads and leaves the front-end rules out, so
+# run a copy on one thread with them in.
+echo "flow: KLayout DRC of the final GDS, front and back end"
+sed -e 's/^threads([0-9]\+)$/threads(1)/' -e 's/^FEOL\( *\)= false/FEOL\1= true/' \
+  "$flow_home/platforms/sky130hd/drc/sky130hd.lydrc" > drc.lydrc
+grep -q '^threads(1)$' drc.lydrc || fail "no thread setting in the flow's DRC deck"
+grep -q '^FEOL *= true' drc.lydrc || fail "no front-end switch in the flow's DRC deck"
 orfs KLAYOUT_DRC_FILE="$run/drc.lydrc" drc > drc.log 2>&1 || fail "KLayout DRC failed"
 
 echo "flow: placement and antenna check of the final database"
