@@ -69,7 +69,7 @@ def test_sources_drive_the_row_lines():
     assert nodes == {f"Vph_{name}": f"{name}_q" for name in phases.NAMES}
 
     # every driven node is the input of the row line of the same phase
-    shared = (ROOT / "bench/pixel.inc").read_text()
+    shared = (ROOT / "bench/rows.inc").read_text()
     lines = re.findall(r"^xline_(\w+) (\w+) (\w+) vdig row_line$", shared, re.MULTILINE)
     assert sorted(lines) == sorted((name, f"{name}_q", name) for name in phases.NAMES)
 

@@ -1,0 +1,22 @@
+* Drawn core and bias leg on the row drive, reset level on its own source
+
+.include rows.inc
+.include ../spice/fe_core.spice
+.include ../build/netlist/fe_bias.spice
+.include ../build/netlist/fe_outbuf.spice
+
+* sensor capacitance, charged by each deck's own current pulses
+csensor in 0 5f
+
+* The core's reset and threshold switches have their own levels, reset_level and
+* threshold_level, which each deck drives. vref1 also gates the bias units, so it
+* must not move when the reset level does.
+xcore vdd 0 in reset_level threshold_level rst thr fol tail vbp az az_n lat lat_n hold hold_n disc_in disc_in out fe_core
+xbias vdd 0 vref1 bias fast vbp tail fe_bias
+xoutbuf vdd 0 out hold_n hit fe_outbuf
+
+* the pixel's wire loads outside the core
+cwire_tail tail 0 1f
+cwire_vbp vbp 0 2f
+cwire_outbuf out 0 1f
+chit hit 0 20f
