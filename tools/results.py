@@ -28,7 +28,7 @@ def read_rows(config, root=Path(".")):
 
 
 def read_values(path):
-    """{row: {corner: [values]}} from signoff's values.csv."""
+    """{row: {corner: [values]}} from signoff's values.csv, with each value's place in points."""
     found = {}
     try:
         with open(path, newline="") as stream:
@@ -48,8 +48,9 @@ def read_values(path):
                     corner, netlist = CORNERS[0], "drawn layout"
                 if corner not in CORNERS:
                     raise ResultsError(f"{path}:{number}: corner of {line['where']!r} is not one of {', '.join(CORNERS)}")
-                entry = found.setdefault(line["row"], {"netlist": netlist, "values": {}})
+                entry = found.setdefault(line["row"], {"netlist": netlist, "values": {}, "points": []})
                 entry["values"].setdefault(corner, []).append(value)
+                entry["points"].append({"corner": corner, "where": where, "value": value})
     except OSError as error:
         raise ResultsError(str(error)) from None
     return found
