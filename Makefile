@@ -37,6 +37,7 @@ build/netlist/fe_core.spice: spice/fe_core.spice build/netlist/fe_input.spice bu
 include mk/sequencer.mk
 include mk/layout.mk
 include mk/corners.mk
+include mk/datasheet.mk
 
 # run one deck by hand with plain ngspice, e.g. make hand-frame
 # signoff fills in $ROOT for the sequencer image, so the copy gets the project's path.
