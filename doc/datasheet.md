@@ -1,0 +1,194 @@
+# Discrete-time pixel front-end datasheet
+
+The front-end reads one pixel of a rolling-shutter matrix once per frame and gives you one hit bit. It is built on SKY130 for a low-rate space tracker, where its main figure is the average power per pixel at a 10 kHz frame rate. Between reads nothing in the pixel is biased and the collected charge is held on the input node, so the pixel draws a few nanowatts. You choose a fast read (2 us) or a slow read (8 us) for each frame with the speed input of the sequencer.
+
+A read copies the input node through a dynamic NMOS source follower onto a 10 fF MIM capacitor and auto-zeroes a current-starved inverter behind it while the charge is still on the input node. The input node is then reset to vref1, which moves the inverter input by the signal less the threshold. A second starved inverter latches the decision, both inverters are made full CMOS to hold the bit with no bias, and the input node is stepped to vref2 to start the next frame. The threshold is set by dvref = vref2 - vref1 and the input node capacitance, and the offsets of the follower and of the inverter are cancelled on the capacitor every frame. The technique follows *Ultra-Low Power Discrete-Time Readout for CMOS Radiation Sensors* (S. Durando, IEEE NSS/MIC 2021), section II.
+
+Every figure in this datasheet names the run that made it and its view: the extracted core (fe_core from its layout, capacitance only, inside the whole pixel with the schematics of fe_bias and fe_outbuf), the drawn layout, the sequencer RTL or the model.
+
+## Block diagram
+
+```
+ vref1 ──rst──┐   ┌──thr── vref2                     fe_core
+              │   │
+ sensor ──────┴─in┴──► follower ──fol_out──┤├──disc_in──► inverter 1 ──out──┬──► fe_outbuf ──► hit
+                      (fe_input)  │   MIM 10 fF  │ ▲  (vbp, hold)          │
+                                 tail            │ └──── az switch ── fb ──┤
+                                  │              └◄── inverter 2 (vbp, lat) ◄┘
+ fe_bias: vref1-gated units, x1 or x4 by fast, switched by bias ──► vbp, and the follower's sink on tail
+ fe_sequencer (SystemVerilog, one per matrix) ──► bias fol az az_n rst thr lat lat_n hold hold_n fast
+```
+
+| block | view | contents |
+|---|---|---|
+| fe_core | drawn layout | follower and its switch, reset and threshold switches, 10 fF MIM, both inverters, auto-zero switch |
+| fe_bias | schematic | vref1-gated bias units for vbp and for the follower's sink, one or four by fast |
+| fe_outbuf | schematic | NOR of out and hold_n, then two inverters |
+| fe_pixel | SPICE | the three blocks above, one per pixel |
+| fe_sequencer | SystemVerilog | phase generator, one per matrix |
+
+## Pins
+
+fe_pixel has the following ports.
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | pixel supply |
+| in | analog | vref2 at frame start | sensor node, pulled down by collected electrons |
+| vref1 | analog input | 0.80 V | reset level and bias reference |
+| vref2 | analog input | vref1 + 64.6 mV | threshold step level |
+| bias, fol | digital input | vdd | bias legs and follower on |
+| az, az_n | digital input | vdd | auto-zero switch |
+| rst, thr | digital input | vdd | reset and threshold switches |
+| lat, lat_n | digital input | vdd | inverter 2 enabled |
+| hold, hold_n | digital input | vdd | headers bypassed and bit held, high between reads |
+| fast | digital input | vdd | four times the bias current |
+| hit | digital output | vdd | 1 for a hit, valid while hold is high |
+
+fe_sequencer drives the phase lines of a row.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 4 MHz, running only in the read window |
+| rst_n | input | low forces idle with thr high |
+| frame_start | input | a rising edge starts one read at the next rising clock edge |
+| speed | input | 1 for a fast read, registered at the start of the read |
+| bias, fol, az, az_n, rst, thr, lat, lat_n, hold, hold_n, fast | output | phase lines to every pixel of the row |
+
+## Read sequence
+
+A read is 16 half-slots. A half-slot is 125 ns in a fast read, where the sequencer steps on both clock edges, and 500 ns in a slow read, where it steps every two clocks. The bias current is four times lower in a slow read, so both modes settle to the same fraction of each step.
+
+```
+           0  1  2  3  4  5  6  7  8  9  10 11 12 13 14 15
+bias    ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+fol     ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+az      ______/‾‾‾‾‾‾‾‾‾‾‾\___________________________________
+rst     _____________________/‾‾\_____________________________
+thr     __________________________________________/‾‾\________
+lat     ‾‾‾\__________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+hold    ‾‾‾\________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+```
+
+az_n, lat_n and hold_n are the complements of az, lat and hold. The decision is taken when rst falls at half-slot 7, and hit is valid from half-slot 11, when hold rises, until the next read. Idle is hold and lat high and every other line low.
+
+The waveforms below come from one read of the whole pixel with the sequencer RTL driving the row lines, after a frame with a 0.4 fC hit (solid) and after an empty frame (dashed). in is pulled down by the hit, fol_out follows it, and disc_in and out split after the reset to vref1 and are latched apart when lat rises.
+
+![One read in each mode](read_waves.png)
+
+To drive a matrix:
+
+- Give each read window at least 8 clocks (fast) or 32 clocks (slow), and raise frame_start at least one clock period before the first clock of the window.
+- A read starts only on a rising edge of frame_start, so a frame_start held high across a window starts one read.
+- speed is registered when the read starts. A change during a read applies to the next one.
+- The first read after rst_n is a set-up read, and its bit is not valid.
+- Hold vref1 at 0.80 V and vref2 at vref1 + 64.6 mV. The threshold moves by about 0.007 fC for each mV of dvref (threshold bench at tt in fast mode with dvref of 64 and 66 mV, extracted core).
+
+## Modes
+
+The table gives both modes side by side. Each line names its view and the run that made it. The bias currents are read just before az falls, when every branch has settled. The vbp leg is the current of fe_bias's PMOS diode, the follower's is the current of its sink units, and inverter 1's is the vdd current less those two, because no other branch conducts during auto-zero. Power is the average of vdd, vref1 and vref2 into one pixel over a frame with no hit, without the sequencer. The latch time runs from lat at half swing until out and disc_in are 90% of vdd apart, and it is given as a share of the latch phase, which lasts four half-slots from lat on to thr on.
+
+<!-- generated by tools/datasheet.py (make datasheet): modes -->
+| quantity | condition | fast | slow | view | run |
+|---|---|---|---|---|---|
+| read window | 8 or 32 clocks of 4 MHz | 2 us | 8 us | sequencer RTL | design value |
+| bias on per read | tt | 1.88 us | 7.5 us | extracted core | datasheet waves runs |
+| vbp leg current | tt, at az off | 103 nA | 25.8 nA | extracted core | datasheet waves runs |
+| follower current | tt, at az off | 102 nA | 25.4 nA | extracted core | datasheet waves runs |
+| inverter 1 current | tt, at az off | 101 nA | 25.4 nA | extracted core | datasheet waves runs |
+| power at 10 kHz | tt, no hit | 11.3 nW | 10.4 nW | extracted core | datasheet frame runs |
+| power at 5 kHz | tt, no hit | 5.67 nW | 5.19 nW | extracted core | datasheet frame runs |
+| threshold | tt | 0.26 fC | 0.263 fC | extracted core | signoff sim, frame and threshold at each corner |
+| threshold | ss_cold | 0.31 fC | 0.329 fC | extracted core | signoff sim, frame and threshold at each corner |
+| threshold | ff_hot | 0.191 fC | 0.202 fC | extracted core | signoff sim, frame and threshold at each corner |
+| threshold sigma | tt, 20 fixed seeds | 0.0168 fC | - | extracted core | signoff sim, frame and threshold at each corner |
+| latch time, share of the latch phase | tt | 40.2 % (201 ns) | 42 % (841 ns) | extracted core | signoff sim, frame and threshold at each corner |
+| latch time, share of the latch phase | ss_cold | 50.3 % (252 ns) | 50.1 % (1001 ns) | extracted core | signoff sim, frame and threshold at each corner |
+| latch time, share of the latch phase | ff_hot | 16.2 % (81 ns) | 16.9 % (338 ns) | extracted core | signoff sim, frame and threshold at each corner |
+| threshold, model | each corner | not run | not run | model | no model run |
+| threshold sigma, model | each corner | not run | not run | model | no model run |
+| noise, input-referred | tt, .noise and kT/C estimate | not run | not run | model | no model run |
+| fake-hit rate | each corner | not run | not run | model | no model run |
+| longest frame | each corner | not run | not run | model | no model run |
+| core area | fe_core | 65.3 um2 | 65.3 um2 | drawn layout | signoff run fe_core |
+<!-- end of generated modes -->
+
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. It adds the .noise of the follower and inverter in the decision phase to the kT/C of both resets and of the auto-zero sample.
+
+## Electrical characteristics
+
+Each value is the worst over the row's conditions at that corner, fast and slow side by side where the row runs in both modes. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, resistors and capacitors low). A row marked not run had no value in the run named in its line, and a row marked missing lacks a value at a corner where it should have one.
+
+<!-- generated by tools/datasheet.py (make datasheet): electrical -->
+| row | limit | mode | tt | ss_cold | ff_hot | view | run |
+|---|---|---|---|---|---|---|---|
+| hit_fast | >= 1 | fast | 1 | 1 | 1 | extracted core | signoff sim, frame and threshold at each corner |
+| hit_slow | >= 1 | slow | 1 | 1 | 1 | extracted core | signoff sim, frame and threshold at each corner |
+| no_hit | <= 0 | fast / slow | 0 / 0 | 0 / 0 | 0 / 0 | extracted core | signoff sim, frame and threshold at each corner |
+| latch | <= 100 % | fast / slow | 40.16 / 42.03 | 50.3 / 50.07 | 16.18 / 16.89 | extracted core | signoff sim, frame and threshold at each corner |
+| threshold | 0.15 to 0.35 fC | fast / slow | 0.2602 / 0.2633 | 0.3102 / 0.3289 | 0.1914 / 0.2023 | extracted core | signoff sim, frame and threshold at each corner |
+| threshold_sigma | <= 0.03 fC | fast | 0.01684 | - | - | extracted core | signoff sim, frame and threshold at each corner |
+| power_fast | <= 100 nW | fast | 11.34 | 3.627 | 28.36 | extracted core | signoff sim, frame and threshold at each corner |
+| power_slow | <= 60 nW | slow | 5.186 | 1.74 | 14.16 | extracted core | signoff sim, frame and threshold at each corner |
+| function_typical | <= 0 | - | not run | - | - | - | not run |
+| function | <= 0 | - | not run | not run | not run | - | not run |
+| az_stability | >= 60 deg | - | not run | not run | not run | - | not run |
+| model_agreement | <= 0.03 fC | - | not run | not run | not run | - | not run |
+| noise (stretch) | <= 60 e- rms | - | not run | - | - | - | not run |
+| fake_hit (stretch) | <= 0.01 % | - | not run | not run | not run | - | not run |
+| sequencer_bench | <= 0 | - | not run | - | - | - | not run |
+| sequencer_reset | <= 0 | - | not run | - | - | - | not run |
+| flow_setup_slack | >= 0 ns | - | not run | - | - | - | not run |
+| flow_hold_slack | >= 0 ns | - | not run | - | - | - | not run |
+| flow_violations | <= 0 | - | not run | - | - | - | not run |
+| hold_droop | <= 4.6 mV | fast / slow | 0.6614 / 0.1322 | 0.02011 / 0.1376 | 2.414 / 2.422 | extracted core | signoff sim, frame and threshold at each corner |
+| idle_current | <= 1 nA | fast / slow | 0.003984 / 0.004222 | 0.00539 / 0.003265 | 0.07792 / 0.05876 | extracted core | signoff sim, frame and threshold at each corner |
+| az_residual | <= 1 mV | - | not run | not run | not run | - | not run |
+| threshold_history | <= 0.01 fC | - | not run | not run | not run | - | not run |
+| disc_in_drift | <= 0.55 mV | - | not run | not run | not run | - | not run |
+| startup_settle | <= 2 % | - | not run | not run | not run | - | not run |
+| sequencer_rearm | <= 0 | - | not run | - | - | - | not run |
+
+The drawn core's own configuration:
+
+| row | limit | mode | tt | ss_cold | ff_hot | view | run |
+|---|---|---|---|---|---|---|---|
+| core_area | <= 100 um2 | - | 65.28 | - | - | drawn layout | signoff run fe_core |
+| az_stability | >= 60 deg | fast / slow | 104.2 / 106.9 | 106.2 / 108.7 | 102.5 / 105.4 | extracted core | signoff run fe_core |
+<!-- end of generated electrical -->
+
+## Curves
+
+The curve shows the threshold of each mode at each corner against the 0.15 to 0.35 fC window of the specification, and the bars at tt span three sigma of the fixed mismatch seeds. The threshold is highest at ss_cold and lowest at ff_hot, and a slow read sits slightly above a fast one.
+
+![Threshold at each corner](threshold_corners.png)
+
+Almost all the power of a pixel is the charge drawn during its reads, so it is proportional to the frame rate. The current between reads (idle_current) is a few picoamperes at tt and adds about 1% at 0.5 kHz (datasheet frame runs, extracted core). A slow read draws a little less charge than a fast one. The open triangles are the specification's limits at 10 kHz (fast) and 5 kHz (slow).
+
+![Power against frame rate](power_frame_rate.png)
+
+The threshold distribution across a column comes from the model, which draws the mismatch of every pixel of a 24-pixel column.
+
+<!-- generated by tools/datasheet.py (make datasheet): column -->
+The threshold distribution across a column needs the model's runs, which were not made for this version, so its curve is not drawn.
+<!-- end of generated column -->
+
+The drawn core takes 9.40 x 6.94 um. Its picture is drawn from the GDS of `make layout` by `make layout-png`.
+
+![Layout of fe_core, drawn layout](fe_core_layout.png)
+
+## Building this datasheet
+
+`make datasheet` regenerates the curves in `doc/` and the parts of this file between the generated markers. Text outside the markers is written by hand and is kept. The target needs matplotlib (`python3 -m pip install matplotlib`) and the `values.csv` files of a sign-off run (`make test`). It fails with a message when either is missing, and it is not part of `make test`.
+
+The target makes its own runs in `build/datasheet`, one after another on two cores:
+
+| run | command | corners |
+|---|---|---|
+| datasheet model runs | `signoff sim signoff/frontend.toml model` | tt, ss_cold, ff_hot |
+| datasheet frame runs | the frame bench with no charge, both modes, frame_us of 50, 100, 200, 500, 1000 and 2000 | tt |
+| datasheet waves runs | `bench/waves.sp` through `mk/datasheet.toml`, both modes, 0 and 0.4 fC | tt |
+
+The model runs come first, and the target stops when one of them has written no `model.json`. Each run uses the extracted core, and each curve names its run and view in its title. Set `DATASHEET_RUN` to the words that name the sign-off run in the tables (the default is `signoff run`).
+
+`tools/datasheet.py build --without-model` writes the same parts with the model's lines marked not run and no column curve. It is meant for the time before the model bench exists, and `make datasheet` never uses it.
