@@ -38,6 +38,7 @@ include mk/sequencer.mk
 include mk/layout.mk
 include mk/corners.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 # run one deck by hand with plain ngspice, e.g. make hand-frame
 # signoff fills in $ROOT for the sequencer image, so the copy gets the project's path.
