@@ -62,7 +62,9 @@ test: pytest signoff
 # results tables of the last sign-off run, for the README
 results:
 	python3 tools/results.py $(CONFIG) build/signoff/frontend/spec/values.csv \
-	  --run "make test (CI)" --view seq_rearm=RTL $(RESULTS_VIEWS) -o build/results.md
+	  --run "make test (CI)" --view seq_rearm=RTL --view sequencer=RTL \
+	  --view "flow=routed layout" --view "model=model on the extracted core" \
+	  $(RESULTS_VIEWS) -o build/results.md
 	python3 tools/results.py signoff/fe_core.toml build/signoff/fe_core/spec/values.csv \
 	  --run "make test (CI)" -o build/results_core.md
 

@@ -23,14 +23,11 @@ SLOW_HALVINGS = 5
 SAMPLES = 8
 SAMPLE_SHIFT_MV = 1.5
 CALIBRATION_FC = 0.26
-GAIN_FC = 0.02
 THRESHOLD_FLOOR_FC = 0.15
 CORRELATED_HALVES = 4
 
 FRAME_VALUES = ["in_released", "hold_seconds", "in_auto_zero", "disc_in_auto_zero",
-                "out_auto_zero", "disc_in_released", "in_decision", "out_decision",
-                "hit_volts", "in_off_before", "in_off_after", "in_on_before", "in_on_after",
-                "in_gain_before", "in_gain_after", "disc_in_gain_before", "disc_in_gain_after"]
+                "disc_in_released", "in_decision", "out_decision", "hit_volts"]
 
 
 def say(text):
@@ -79,20 +76,13 @@ class Blocks:
         output = decks.run(text, self.folder, name)
         return measure.printed_values(output, values)
 
-    def frame(self, fast, frame_us, shift_mv, name, calibrate=False):
-        """One frame with no signal, in placed by the threshold switch's level."""
+    def frame(self, fast, frame_us, shift_mv, name, charge_fc=0.0):
+        """One frame, in placed by a signal charge or by the threshold switch's level."""
         values = self.run("model_frame.sp", name,
                           {"fast": fast, "frame_us": frame_us,
-                           "threshold_shift_mv": f"{shift_mv:.5f}",
-                           "calibration_fc": CALIBRATION_FC, "gain_fc": GAIN_FC,
-                           "calibrate": int(calibrate)},
+                           "threshold_shift_mv": f"{shift_mv:.5f}", "charge_fc": charge_fc},
                           FRAME_VALUES)
         values["hit"] = values["hit_volts"] > 0.9
-        if calibrate:
-            values["c_in"] = (CALIBRATION_FC * frontend.FEMTO
-                              / (values["in_on_before"] - values["in_on_after"]))
-            values["gain"] = ((values["disc_in_gain_after"] - values["disc_in_gain_before"])
-                              / (values["in_gain_after"] - values["in_gain_before"]))
         return values
 
     def offset(self, fast, name, low=SHIFT_LOW_MV, high=SHIFT_HIGH_MV, halvings=HALVINGS):
@@ -115,9 +105,13 @@ class Blocks:
 
     def read(self, fast, frame_us, name, bracket=None):
         """Block figures of one read."""
-        say(f"{name}: empty frames of {frame_us:g} and {SHORT_FRAME_US} us")
-        long = self.frame(fast, frame_us, 0.0, f"{name}_frame", calibrate=True)
+        say(f"{name}: empty frames of {frame_us:g} and {SHORT_FRAME_US} us, and one with "
+            f"{CALIBRATION_FC} fC")
+        long = self.frame(fast, frame_us, 0.0, f"{name}_frame")
         short = self.frame(fast, SHORT_FRAME_US, 0.0, f"{name}_short_frame")
+        charged = self.frame(fast, SHORT_FRAME_US, 0.0, f"{name}_charged_frame",
+                             charge_fc=CALIBRATION_FC)
+        c_in = CALIBRATION_FC * frontend.FEMTO / (short["in_auto_zero"] - charged["in_auto_zero"])
         rate = ((long["in_auto_zero"] - short["in_auto_zero"])
                 / (long["hold_seconds"] - short["hold_seconds"]))
         thr_release = long["in_released"] - (self.vref1 + self.dvref)
@@ -130,14 +124,47 @@ class Blocks:
             flip = self.offset(fast, f"{name}_offset", bracket - SLOW_BRACKET_MV,
                                bracket + SLOW_BRACKET_MV, SLOW_HALVINGS)
         rst_release = flip["in_decision"] - self.vref1
+        noise = self.noise(fast, self.vref1, name)
         block = frontend.Read(
-            dvref=self.dvref, c_in=long["c_in"], thr_release=thr_release,
+            dvref=self.dvref, c_in=c_in, thr_release=thr_release,
             rst_release=rst_release,
             comparator=flip["in_flip"] - self.vref1 - rst_release,
             round_trip=long["in_auto_zero"] - long["in_released"] - rate * long["hold_seconds"],
-            droop_rate=rate, hold_seconds=long["hold_seconds"], gain=long["gain"],
+            droop_rate=rate, hold_seconds=long["hold_seconds"], gain=noise["gain"],
             auto_zero_step=long["disc_in_released"] - long["disc_in_auto_zero"])
-        return block, {"flip": flip, "frame": long}
+        return block, {"flip": flip, "noise": noise}
+
+    def noise(self, fast, in_level, name):
+        """Noise of the auto-zero sample and the decision, and the gain from in to disc_in."""
+        say(f"{name}: noise of the auto-zero and decision configurations")
+        levels = self.run("model_noise.sp", f"{name}_noise_auto_zero",
+                          {"fast": fast, "auto_zero": 1, "in_level": f"{in_level:.6f}"},
+                          ["disc_level"])
+
+        # Noise below about 1/(2 T) is common to the sample and the decision, so the
+        # auto-zero takes it out, and only the band above counts for the sample.
+        half = 125e-9 if fast else 500e-9
+        correlated = CORRELATED_HALVES * half
+        frequency, disc_in_density, _ = measure.read_table(self.folder / "disc_in_noise.txt", 3)
+        disc_in_volts = math.sqrt(measure.weighted_power(frequency, disc_in_density,
+                                                         measure.above(1 / (2 * correlated))))
+
+        decision = self.run("model_noise.sp", f"{name}_noise_decision",
+                            {"fast": fast, "auto_zero": 0, "in_level": f"{in_level:.6f}",
+                             "disc_level": f"{levels['disc_level']:.6f}"},
+                            ["disc_level", "disc_in_gain"])
+
+        # Refer the noise at out to in by the gain for a charge step, taken a decade
+        # below the double sampling's first peak, where out follows the step.
+        frequency, out_density, input_density = measure.read_table(
+            self.folder / "out_noise.txt", 3)
+        charge_gain = [2 * math.pi * hertz * volts / amps
+                       for hertz, volts, amps in zip(frequency, out_density, input_density)]
+        gain = measure.value_at(frequency, charge_gain, 1 / (20 * correlated))
+        out_volts = math.sqrt(measure.weighted_power(frequency, out_density,
+                                                     measure.double_sampling(correlated)))
+        return {"disc_in_volts": disc_in_volts, "decision": out_volts / gain,
+                "gain": decision["disc_in_gain"]}
 
     def sample(self, fast, nominal, flip, name):
         """Threshold of one mismatch sample, from two runs either side of the nominal flip."""
@@ -149,42 +176,13 @@ class Blocks:
                  / (points[1]["in_auto_zero"] - points[0]["in_auto_zero"]))
         if slope <= 0:
             raise measure.MeasureError(f"{name}: out before the latch does not fall with in")
+        # the latch is taken to decide at the nominal level of out, so its own
+        # mismatch is left out of the sample
         in_flip = (points[0]["in_auto_zero"]
                    + (flip["out_flip"] - points[0]["out_decision"]) / slope)
         in_auto_zero = (short["in_auto_zero"]
                         + nominal.droop_rate * (nominal.hold_seconds - short["hold_seconds"]))
         return nominal.c_in * (in_auto_zero - in_flip)
-
-
-def noise(blocks, fast, in_level, read, kelvin):
-    """Noise terms of the read in coulombs, from .noise of both configurations."""
-    say("noise of the auto-zero configuration")
-    levels = blocks.run("model_noise.sp", "noise_auto_zero",
-                        {"fast": fast, "auto_zero": 1, "in_level": f"{in_level:.6f}"},
-                        ["disc_level"])
-    # Noise below about 1/(2 T) is common to the sample and the decision, so the
-    # auto-zero takes it out, and only the band above counts for the sample.
-    half = 125e-9 if fast else 500e-9
-    correlated = CORRELATED_HALVES * half
-    frequency, disc_in_density, _ = measure.read_table(blocks.folder / "disc_in_noise.txt", 3)
-    disc_in_volts = math.sqrt(measure.weighted_power(frequency, disc_in_density,
-                                                     measure.above(1 / (2 * correlated))))
-
-    say("noise of the decision configuration")
-    blocks.run("model_noise.sp", "noise_decision",
-               {"fast": fast, "auto_zero": 0, "in_level": f"{in_level:.6f}",
-                "disc_level": f"{levels['disc_level']:.6f}"}, ["disc_level"])
-    # Refer the noise at out to in by the gain for a charge step, taken a decade
-    # below the double sampling's first peak, where out follows the step.
-    frequency, out_density, input_density = measure.read_table(
-        blocks.folder / "out_noise.txt", 3)
-    charge_gain = [2 * math.pi * hertz * volts / amps
-                   for hertz, volts, amps in zip(frequency, out_density, input_density)]
-    gain = measure.value_at(frequency, charge_gain, 1 / (20 * correlated))
-    out_volts = math.sqrt(measure.weighted_power(frequency, out_density,
-                                                 measure.double_sampling(correlated)))
-    decision = out_volts / gain
-    return frontend.noise_terms(read.c_in, read.gain, kelvin, disc_in_volts, decision)
 
 
 def main():
@@ -224,7 +222,9 @@ def main():
     spread = frontend.sigma(thresholds)
 
     # noise, fake hits, the column and the longest frame
-    terms = noise(blocks, fast, vref1, read, kelvin)
+    measured = details[mode]["noise"]
+    terms = frontend.noise_terms(read.c_in, read.gain, kelvin, measured["disc_in_volts"],
+                                 measured["decision"])
     total_noise = frontend.total(terms)
     fake_hit = frontend.fake_hit_probability(qthr_model, spread, total_noise)
     column = frontend.column(qthr_model, spread)

@@ -32,6 +32,9 @@ vdisc_bias disc_bias 0 {disc_level}
 * charge input: a current into in, which is a charge of 1/(2 pi f)
 isignal 0 in dc 0 ac 1
 
+* load that holds out still for the gain from in to disc_in, off for the noise
+chold out 0 1e-21
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -47,5 +50,11 @@ wrdata out_noise.txt onoise_spectrum inoise_spectrum
 noise v(disc_in) isignal dec 20 1k 10g
 setplot noise3
 wrdata disc_in_noise.txt onoise_spectrum inoise_spectrum
+
+* gain from in to disc_in with out held, as a charge on disc_in sees it
+alter chold 1u
+ac lin 1 1meg 1meg
+let disc_in_gain = mag(v(disc_in))/mag(v(in))
+echo "disc_in_gain = $&disc_in_gain"
 .endc
 .end

@@ -71,9 +71,12 @@ First review
        forces idle with thr high. The first read after reset is a set-up
        read.
      - Row sequencer_rearm (frame_start held across clock windows in both
-       modes, and held across two windows). The self-checking bench with extra
-       and missing clocks, late frame_start, a speed flip and rst_n at each
-       half-slot is pending (sequencer_bench, sequencer_reset).
+       modes, and held across two windows), row sequencer_bench (self-checking
+       Icarus bench around a reference model of the phase table, with extra
+       and missing clocks in each mode, frame_start one clock late, a speed
+       flip inside a read and rst_n at each half-slot) and row
+       sequencer_reset (no unknown output from the first reset through the
+       first reads in both modes).
    * - R7
      - The threshold budget added to more than the window, the droop only
        lowers the threshold, and a leakage bound was written in the wrong
@@ -213,6 +216,13 @@ from the schematic netlists of that cut.
      - A clock that stops within a read freezes the phases with bias and fol
        on, and a frame_start held over a second window gives no read and no
        flag.
-     - A rule for a read that loses its clock belongs to the sequencer's
-       self-checking bench.
-     - Pending (sequencer_bench).
+     - frame_start low ends a read that is still running: bias and fol fall
+       with it, with no clock, and every new rise of frame_start starts a
+       fresh read. The output valid is high only for the bit of a read whose
+       previous read ran through its thr pulse, so the read after one cut
+       short is a set-up read. A frame_start held over a second window starts
+       no read there, and hit and valid keep the first window's bit. Both
+       rules are in the port table of fe_sequencer in the README.
+     - Row sequencer_bench: the clock stopped after each of the 16 half-slots
+       in both modes, frame_start held over windows, and frame_start held
+       over a read that lost its clock.

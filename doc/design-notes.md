@@ -48,6 +48,20 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 
 **Re-arm flop.** A flop with an asynchronous reset and an asynchronous set is refused by Yosys's read_slang, and one with only a level-held asynchronous set stayed unknown in Icarus while frame_start was low from time 0. The re-arm is a toggle flop clocked by frame_start, read in the clock domain as a pending read.
 
+**A read that loses its clock.** A read whose clock stopped part-way froze its phases, so bias and fol stayed on for the rest of the frame and the read went on a frame later on stale charge. A flop, window, is now set by the edge that starts a read and cleared at once by frame_start low or by reset. bias and fol are the phase ANDed with window, so they fall with frame_start and need no clock. Every new rise of frame_start starts a fresh read at half-slot 0, and the new output valid marks the read after one cut short before half-slot 14 as a set-up read.
+
+**A window with no clock lost the next read.** The request flop toggled on every rise of frame_start, so a second rise before any clock toggled it back and the next window read nothing. A rise now sets the request to the opposite of the last request taken, so a pending read stays pending.
+
+**A fresh read over a frozen one.** Half-slot 0 set only hold, lat, thr, bias and fol, so a read started over a frozen one kept its az or rst. Half-slot 0 now also clears az and rst. Normal reads do not change, because both are already low there.
+
+## Flow
+
+**Clock tree over data gates.** With create_clock on the frame_start port, the clock spread through the four gates where the clk domain reads frame_start as data. The tree builder took them for clock sinks, inserted 259 delay buffers and detailed placement then failed. The frame_start clock now sits on the re-arm flop's clock pin, and the tree builder is given clk alone (CTS_ARGS -clk_nets clk), because it had also put a clkbuf_16 tree on the frame_start input net.
+
+**Delay cells as port buffers.** The flow's port buffering put clkdlybuf4s15_1 delay cells on every port. BUFFER_PORTS_ARGS now names sky130_fd_sc_hd__buf_4.
+
+**Tool files outside build.** KLayout and the GUI library created folders in the home directory and under /tmp. The flow script points KLAYOUT_HOME and XDG_RUNTIME_DIR into build/flow.
+
 ## Benches
 
 **Floating probe node.** The frame bench's behavioural probe read v(xdut.xcore.out), but out is a port of fe_core, so the net is xdut.out. ngspice created a new node with nothing but the probe on it and the operating point failed as a singular matrix. The probe now names the parent's net.
@@ -81,3 +95,7 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 **Results table and the drawn core's area.** tools/results.py refused the area row of fe_core's configuration, because signoff places a layout figure at "the bounding box of fe_core" rather than at a corner. The script now shows such a figure once, in the typical column with the view "drawn layout", and still fails on any other place that is not a corner.
 
 **Ringing current probes.** Trapezoidal integration left decaying nA errors on source currents after fast edges. Every deck uses method=gear.
+
+**A comparison read as a redirection.** In the datasheet's waveform deck, `let hit = hit_volts > half_vdd` in the control section wrote a file named half_vdd and printed hit = 1.8, because ngspice reads `>` there as output redirection. The deck uses `gt`.
+
+**Repeated time points.** wrdata at the default seven digits printed some time points twice, and ngspice also prints breakpoints twice. The decks that write tables set numdgt=10 or are read by a reader that keeps the later of two rows at one time and fails on a time that falls.
