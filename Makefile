@@ -8,7 +8,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/frontend.toml
 CONFIGS := signoff/frontend.toml signoff/fe_core.toml
 PIXEL_BENCHES := frame threshold function az_loop history drift startup
-RESULTS_VIEWS := $(foreach bench,$(PIXEL_BENCHES),--view "$(bench)=extracted core")
+BENCH_VIEWS := $(foreach bench,$(PIXEL_BENCHES),--view "$(bench)=extracted core") \
+  --view seq_rearm=RTL --view sequencer=RTL --view "flow=routed layout" \
+  --view "model=model on the extracted core"
 
 .PHONY: all frame netlists views pytest signoff test results clean
 
@@ -62,9 +64,7 @@ test: pytest signoff
 # results tables of the last sign-off run, for the README
 results:
 	python3 tools/results.py $(CONFIG) build/signoff/frontend/spec/values.csv \
-	  --run "make test (CI)" --view seq_rearm=RTL --view sequencer=RTL \
-	  --view "flow=routed layout" --view "model=model on the extracted core" \
-	  $(RESULTS_VIEWS) -o build/results.md
+	  --run "make test (CI)" $(BENCH_VIEWS) -o build/results.md
 	python3 tools/results.py signoff/fe_core.toml build/signoff/fe_core/spec/values.csv \
 	  --run "make test (CI)" -o build/results_core.md
 

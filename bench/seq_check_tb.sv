@@ -39,22 +39,7 @@ module seq_check_tb;
     .valid       (valid)
   );
 
-  function automatic string output_name(input int index);
-    case (index)
-      0:  return "bias";
-      1:  return "fol";
-      2:  return "az";
-      3:  return "az_n";
-      4:  return "rst";
-      5:  return "thr";
-      6:  return "lat";
-      7:  return "lat_n";
-      8:  return "hold";
-      9:  return "hold_n";
-      10: return "fast";
-      default: return "valid";
-    endcase
-  endfunction
+  `include "seq_names.svh"
 
   task automatic fail(input string message);
     failures++;

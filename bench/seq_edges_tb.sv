@@ -21,27 +21,13 @@ module seq_edges_tb;
     .phases   (phases)
   );
 
-  function automatic string phase_name(input int index);
-    case (index)
-      0:  return "bias";
-      1:  return "fol";
-      2:  return "az";
-      3:  return "az_n";
-      4:  return "rst";
-      5:  return "thr";
-      6:  return "lat";
-      7:  return "lat_n";
-      8:  return "hold";
-      9:  return "hold_n";
-      default: return "fast";
-    endcase
-  endfunction
+  `include "seq_names.svh"
 
   function automatic string levels(input logic [10:0] state);
     string text;
     text = "";
     for (int index = 0; index < 11; index++)
-      text = {text, $sformatf(" %s=%b", phase_name(index), state[index])};
+      text = {text, $sformatf(" %s=%b", output_name(index), state[index])};
     return text;
   endfunction
 
@@ -50,7 +36,7 @@ module seq_edges_tb;
     if (recording) begin
       for (int index = 0; index < 11; index++)
         if (phases[index] !== previous[index])
-          $display("edge %s %s %b %0.3f", mode, phase_name(index), phases[index],
+          $display("edge %s %s %b %0.3f", mode, output_name(index), phases[index],
                    $realtime - start_time);
     end
     previous = phases;

@@ -82,8 +82,10 @@ First review
        lowers the threshold, and a leakage bound was written in the wrong
        unit.
      - The nominal is aimed at 0.26 fC with a droop line of 0.03 fC.
-     - Row threshold at ff_hot in both modes with 200 us frames. The model's
-       leakage term is pending (model).
+     - Row threshold at ff_hot in both modes with 200 us frames. The model
+       bench's droop term at ff_hot (8.4 mV per ms on in, 0.011 fC over a
+       200 us frame) and the longest frame that keeps the threshold above
+       0.15 fC there (0.93 ms fast, 1.11 ms slow), in the README.
    * - R8
      - A chain of two mirrors charged two nodes in series from 40 nA at
        ss_cold, so the bias came up late in the read.
@@ -96,8 +98,10 @@ First review
    * - R9
      - The noise estimate lands at the 60 e- stretch row once the follower's
        gain is counted.
-     - Gains and noise terms are to come from block simulations.
-     - Pending (model): the noise row needs the model.
+     - The model takes the gain from in to disc_in and every noise term from
+       block runs of the extracted core.
+     - Row noise (stretch, model bench at tt, every term printed): 79 e-
+       rms, above 60 e-. See R15.
    * - R10
      - Running threshold_sigma at every corner would cost about an hour of
        CPU.
@@ -190,8 +194,16 @@ from the schematic netlists of that cut.
      - Row core_area of ``signoff/fe_core.toml`` (at most 100 um2).
    * - R15
      - The noise estimate was 65 e- against the 60 e- stretch row.
-     - Each term is to come from block runs in the model.
-     - Pending (model): the noise row needs the model.
+     - Each term comes from block runs of the extracted core in the model
+       bench. The resets give 47 e- on 6.83 fF, the auto-zero sample 54 e-
+       (0.72 mV on disc_in through a gain of 0.57) and the decision 34 e-,
+       79 e- in all. The resets alone leave 37 e- for the rest, less than
+       the auto-zero sample by itself, so the row stays unmet. Its levers are
+       a larger MIM, less parasitic capacitance on disc_in or a follower in an
+       isolated p-well, and a smaller C_in for the resets. The MIM and the
+       sensor are set by the specification.
+     - Row noise (stretch, model bench at tt), printed with its terms, and
+       the README's model section.
    * - R16
      - az_loop copied the insides of fe_core, so it could not run on the drawn
        core.

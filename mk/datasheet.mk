@@ -8,9 +8,8 @@ DATASHEET_RUN ?= signoff run
 DATASHEET_JOBS ?= 2
 DATASHEET_PYTHON ?= python3
 DATASHEET_FRAMES := 50,100,200,500,1000,2000
-DATASHEET_MODEL_CORNERS := tt ss_cold ff_hot
-DATASHEET_VIEWS := $(foreach bench,$(PIXEL_BENCHES),--view "$(bench)=extracted core") --view seq_rearm=RTL \
-  --view model=model --view "fe_core=drawn layout"
+DATASHEET_MODELS := build/signoff/frontend
+DATASHEET_VIEWS := $(BENCH_VIEWS) --view "fe_core=drawn layout"
 
 .PHONY: datasheet
 
@@ -24,13 +23,8 @@ datasheet: views
 	@$(DATASHEET_PYTHON) -c 'import matplotlib' 2>/dev/null || { echo "datasheet: needs matplotlib (python3 -m pip install matplotlib)"; exit 1; }
 	@mkdir -p $(DATASHEET_DIR)
 
-# model at each corner, checked before the longer runs
-	@for corner in $(DATASHEET_MODEL_CORNERS); do \
-	  echo "datasheet: model at $$corner"; \
-	  signoff sim $(CONFIG) model --corner $$corner -j $(DATASHEET_JOBS) --out $(DATASHEET_DIR)/model_$$corner \
-	    > $(DATASHEET_DIR)/model_$$corner.log 2>&1 || echo "datasheet: model at $$corner exit $$?, log in $(DATASHEET_DIR)/model_$$corner.log"; \
-	done
-	$(DATASHEET_PYTHON) tools/datasheet.py models $(DATASHEET_MODEL_CORNERS:%=$(DATASHEET_DIR)/model_%)
+# the model bench's files of the same sign-off run, checked before the longer runs
+	$(DATASHEET_PYTHON) tools/datasheet.py models $(DATASHEET_MODELS)
 
 # power over frame length and one read's waveforms, at tt
 	@echo "datasheet: frame runs over frame_us = $(DATASHEET_FRAMES)"
@@ -44,5 +38,5 @@ datasheet: views
 	$(DATASHEET_PYTHON) tools/datasheet.py build --config $(CONFIG) --values $(DATASHEET_VALUES) --run "$(DATASHEET_RUN)" \
 	  --core-config signoff/fe_core.toml --core-values $(DATASHEET_CORE_VALUES) --core-run "$(DATASHEET_RUN)" \
 	  $(DATASHEET_VIEWS) --power $(DATASHEET_DIR)/power/spec/values.csv --frames $(DATASHEET_FRAMES) \
-	  --waves $(DATASHEET_DIR)/waves --model $(DATASHEET_MODEL_CORNERS:%=$(DATASHEET_DIR)/model_%) \
+	  --waves $(DATASHEET_DIR)/waves --model $(DATASHEET_MODELS) \
 	  --doc doc/datasheet.md --plots doc

@@ -1,6 +1,6 @@
 # Sequencer RTL, Icarus runs and phase files
 
-SEQ_IVERILOG ?= iverilog -g2012 -Wall
+SEQ_IVERILOG ?= iverilog -g2012 -Wall -Ibench
 SEQ_VVP ?= vvp -n
 SEQ_PYTHON ?= python3
 SEQ_RTL := rtl/fe_sequencer.sv bench/seq_cosim.sv

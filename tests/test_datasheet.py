@@ -424,17 +424,14 @@ def test_modes_table(tmp_path, config):
     arguments = (datasheet.read_rows(sigma, tmp_path), datasheet.read_values([values]), datasheet.read_rows(core),
                  datasheet.read_values([core_values]), power, waves)
 
-    lines = table_lines(datasheet.modes_table(*arguments, None, runs))
+    models = datasheet.find_models([model_folder(tmp_path, corner) for corner in datasheet.CORNERS])
+    lines = table_lines(datasheet.modes_table(*arguments, models, runs))
     assert lines["power at 10 kHz"][2:6] == ["11.3 nW", "10.4 nW", "extracted core", "power run"]
     assert lines["vbp leg current"][2:4] == ["100 nA", "100 nA"]
-    text = datasheet.modes_table(*arguments, None, runs)
+    text = datasheet.modes_table(*arguments, models, runs)
     assert "| latch time, share of the latch phase | tt | 40 % (200 ns) | 50 % (1000 ns) |" in text
     assert lines["threshold sigma"][2:4] == ["0.017 fC", "-"]
     assert lines["core area"][2] == "65.3 um2"
-    assert lines["longest frame"][2:6] == ["not run", "not run", "model", "no model run"]
     assert "| threshold | ss_cold | - | 0.36 fC (unmet) |" in text
-
-    models = datasheet.find_models([model_folder(tmp_path, corner) for corner in datasheet.CORNERS])
-    text = datasheet.modes_table(*arguments, models, runs)
     assert "| noise, input-referred | tt, .noise and kT/C estimate | 65 e- rms (resets 47, auto-zero 37, decision 26) | - |" in text
     assert "| longest frame | ff_hot | 1000 us | 900 us | model on extracted core | model run |" in text

@@ -328,7 +328,7 @@ def read_model(path):
 
 
 def find_models(folders):
-    """{(corner, mode): model} from the model runs, one folder each; a folder with no model.json fails."""
+    """{(corner, mode): model} from the model bench's runs under each folder; a folder with no model.json fails."""
     found = {}
     for folder in folders:
         paths = sorted(Path(folder).glob("spec/model/*/model.json"))
@@ -398,29 +398,23 @@ def modes_table(rows, values, core_rows, core_values, power, waves, models, runs
         add("latch time, share of the latch phase", corner, cells or {1: "not run", 0: "not run"}, "extracted core", runs["signoff"])
 
     # the model's figures
-    if models is None:
-        for quantity, condition in (("threshold, model", "each corner"), ("threshold sigma, model", "each corner"),
-                                    ("noise, input-referred", f"{CORNERS[0]}, .noise and kT/C estimate"),
-                                    ("fake-hit rate", "each corner"), ("longest frame", "each corner")):
-            add(quantity, condition, {1: "not run", 0: "not run"}, "model", "no model run")
-    else:
-        for corner in CORNERS:
-            add("threshold, model", corner, {mode: f"{models[(corner, mode)]['qthr_model_fc']:.3g} fC" for mode in MODES
-                                             if (corner, mode) in models}, model_view(models, corner), runs["model"])
-        for corner in CORNERS:
-            add("threshold sigma, model", corner, {mode: f"{models[(corner, mode)]['sigma_fc']:.3g} fC" for mode in MODES
-                                                   if (corner, mode) in models}, model_view(models, corner), runs["model"])
-        noise = {mode: models[(CORNERS[0], mode)] for mode in MODES if (CORNERS[0], mode) in models}
-        add("noise, input-referred", f"{CORNERS[0]}, .noise and kT/C estimate",
-            {mode: f"{data['noise_e']:.3g} e- rms ({terms_text(data['noise_terms_e'])})" for mode, data in noise.items()},
-            model_view(models, CORNERS[0]), runs["model"])
-        for corner in CORNERS:
-            add("fake-hit rate", corner, {mode: f"{models[(corner, mode)]['fake_hit_pct']:.2g} %" for mode in MODES
-                                          if (corner, mode) in models}, model_view(models, corner), runs["model"])
-        for corner in CORNERS:
-            frames = longest_frames(models, corner)
-            add("longest frame", corner, {mode: f"{value:.4g} us" for mode, value in frames.items()},
-                model_view(models, corner), runs["model"])
+    for corner in CORNERS:
+        add("threshold, model", corner, {mode: f"{models[(corner, mode)]['qthr_model_fc']:.3g} fC" for mode in MODES
+                                         if (corner, mode) in models}, model_view(models, corner), runs["model"])
+    for corner in CORNERS:
+        add("threshold sigma, model", corner, {mode: f"{models[(corner, mode)]['sigma_fc']:.3g} fC" for mode in MODES
+                                               if (corner, mode) in models}, model_view(models, corner), runs["model"])
+    noise = {mode: models[(CORNERS[0], mode)] for mode in MODES if (CORNERS[0], mode) in models}
+    add("noise, input-referred", f"{CORNERS[0]}, .noise and kT/C estimate",
+        {mode: f"{data['noise_e']:.3g} e- rms ({terms_text(data['noise_terms_e'])})" for mode, data in noise.items()},
+        model_view(models, CORNERS[0]), runs["model"])
+    for corner in CORNERS:
+        add("fake-hit rate", corner, {mode: f"{models[(corner, mode)]['fake_hit_pct']:.2g} %" for mode in MODES
+                                      if (corner, mode) in models}, model_view(models, corner), runs["model"])
+    for corner in CORNERS:
+        frames = longest_frames(models, corner)
+        add("longest frame", corner, {mode: f"{value:.4g} us" for mode, value in frames.items()},
+            model_view(models, corner), runs["model"])
 
     # area
     area = need("core_area", core_rows)
@@ -498,9 +492,6 @@ def frames_list(text):
 
 
 def column_text(models, runs):
-    if models is None:
-        return ("The threshold distribution across a column needs the model's runs, which were not made for this "
-                "version, so its curve is not drawn.")
     lines = [f"![Threshold across a {COLUMN_PIXELS}-pixel column](column_threshold.png)", "",
              "| corner | mode | mean (fC) | sigma (fC) | lowest (fC) | highest (fC) | view | run |",
              "|---|---|---|---|---|---|---|---|"]
@@ -521,7 +512,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("models", help="check that every model run wrote its model.json")
-    command.add_argument("folders", nargs="+", help="--out folders of the model runs")
+    command.add_argument("folders", nargs="+", help="sign-off or signoff sim folders that hold model bench runs")
 
     command = commands.add_parser("build", help="write the curves and the generated parts of the datasheet")
     command.add_argument("--config", required=True)
@@ -534,9 +525,8 @@ def main(argv=None):
     command.add_argument("--power", required=True, help="values.csv of the frame runs over frame_us")
     command.add_argument("--frames", required=True, type=frames_list, help="frame_us of those runs, with commas")
     command.add_argument("--waves", required=True, help="--out folder of the waves runs")
-    command.add_argument("--model", nargs="+", default=[], help="--out folders of the model runs")
-    command.add_argument("--without-model", action="store_true",
-                         help="say that the model was not run instead of failing; make datasheet never sets it")
+    command.add_argument("--model", nargs="+", required=True,
+                         help="sign-off or signoff sim folders that hold model bench runs")
     command.add_argument("--doc", required=True)
     command.add_argument("--plots", required=True, help="folder of the PNG curves")
     arguments = parser.parse_args(argv)
@@ -559,10 +549,6 @@ def build(arguments):
     views = dict(item.split("=", 1) for item in arguments.view if "=" in item)
     if len(views) != len(arguments.view):
         raise DatasheetError("--view takes BENCH=WORDS")
-    if arguments.without_model and arguments.model:
-        raise DatasheetError("--model and --without-model exclude each other")
-    if not arguments.without_model and not arguments.model:
-        raise DatasheetError("no model runs given")
 
     # read every input before writing anything
     print("datasheet: reading the sign-off values")
@@ -577,13 +563,11 @@ def build(arguments):
     for mode in MODES:
         if (mode, 0.0) not in waves:
             raise DatasheetError(f"no waveform of an empty frame in {MODE_NAMES[mode]} mode")
-    models = None
-    if arguments.model:
-        print("datasheet: reading the model runs")
-        models = find_models(arguments.model)
-        check_models(models)
+    print("datasheet: reading the model runs")
+    models = find_models(arguments.model)
+    check_models(models)
     runs = {"signoff": arguments.run, "core": arguments.core_run, "power": "datasheet frame runs",
-            "waves": "datasheet waves runs", "model": "datasheet model runs"}
+            "waves": "datasheet waves runs", "model": arguments.run}
 
     # write the tables into the document
     document = Path(arguments.doc)
@@ -617,12 +601,11 @@ def build(arguments):
         datasheet_plots.read_waves({key: wave_traces(columns) for key, columns in waves.items()}, plots / "read_waves.png",
                                    f"One read at tt, after a 0.4 fC hit and after an empty frame\n{runs['waves']}, extracted core in the whole pixel"),
     ]
-    if models is not None:
-        model_views = sorted({data["view"] for data in models.values()})
-        written.append(datasheet_plots.column_threshold(
-            {key: data["column_fc"] for key, data in sorted(models.items(), key=lambda item: CORNERS.index(item[0][0]))},
-            window, plots / "column_threshold.png",
-            f"Threshold across a {COLUMN_PIXELS}-pixel column\n{runs['model']}, model on {' and '.join(model_views)}"))
+    model_views = sorted({data["view"] for data in models.values()})
+    written.append(datasheet_plots.column_threshold(
+        {key: data["column_fc"] for key, data in sorted(models.items(), key=lambda item: CORNERS.index(item[0][0]))},
+        window, plots / "column_threshold.png",
+        f"Threshold across a {COLUMN_PIXELS}-pixel column\n{runs['model']}, model on {' and '.join(model_views)}"))
     document.write_text(text)
     for path in written:
         print(f"datasheet: wrote {path}")

@@ -51,9 +51,10 @@ fe_sequencer drives the phase lines of a row.
 |---|---|---|
 | clk | input | 4 MHz, running only in the read window |
 | rst_n | input | low forces idle with thr high |
-| frame_start | input | a rising edge starts one read at the next rising clock edge |
+| frame_start | input | high around each read window; a rising edge starts one read at the next rising clock edge, and a fall ends a read that is still running |
 | speed | input | 1 for a fast read, registered at the start of the read |
 | bias, fol, az, az_n, rst, thr, lat, lat_n, hold, hold_n, fast | output | phase lines to every pixel of the row |
+| valid | output | 1 while the row's hit bits come from a whole read that followed a whole read |
 
 ## Read sequence
 
@@ -81,7 +82,8 @@ To drive a matrix:
 - Give each read window at least 8 clocks (fast) or 32 clocks (slow), and raise frame_start at least one clock period before the first clock of the window.
 - A read starts only on a rising edge of frame_start, so a frame_start held high across a window starts one read.
 - speed is registered when the read starts. A change during a read applies to the next one.
-- The first read after rst_n is a set-up read, and its bit is not valid.
+- Lower frame_start after the last clock of each window. A read that loses its clock part-way is ended when frame_start falls: bias and fol fall at once without a clock, and the next rise of frame_start starts a fresh read. A frame_start held high over a second window starts no read there, and hit and valid keep the first window's bit.
+- Take hit only while valid is high. The first read after rst_n, and the read after one that stopped before its thr pulse, are set-up reads, and their bit is not valid.
 - Hold vref1 at 0.80 V and vref2 at vref1 + 64.6 mV. The threshold moves by about 0.007 fC for each mV of dvref (threshold bench at tt in fast mode with dvref of 64 and 66 mV, extracted core).
 
 ## Modes
@@ -98,22 +100,32 @@ The table gives both modes side by side. Each line names its view and the run th
 | inverter 1 current | tt, at az off | 101 nA | 25.4 nA | extracted core | datasheet waves runs |
 | power at 10 kHz | tt, no hit | 11.3 nW | 10.4 nW | extracted core | datasheet frame runs |
 | power at 5 kHz | tt, no hit | 5.67 nW | 5.19 nW | extracted core | datasheet frame runs |
-| threshold | tt | 0.26 fC | 0.263 fC | extracted core | signoff sim, frame and threshold at each corner |
-| threshold | ss_cold | 0.31 fC | 0.329 fC | extracted core | signoff sim, frame and threshold at each corner |
-| threshold | ff_hot | 0.191 fC | 0.202 fC | extracted core | signoff sim, frame and threshold at each corner |
-| threshold sigma | tt, 20 fixed seeds | 0.0168 fC | - | extracted core | signoff sim, frame and threshold at each corner |
-| latch time, share of the latch phase | tt | 40.2 % (201 ns) | 42 % (841 ns) | extracted core | signoff sim, frame and threshold at each corner |
-| latch time, share of the latch phase | ss_cold | 50.3 % (252 ns) | 50.1 % (1001 ns) | extracted core | signoff sim, frame and threshold at each corner |
-| latch time, share of the latch phase | ff_hot | 16.2 % (81 ns) | 16.9 % (338 ns) | extracted core | signoff sim, frame and threshold at each corner |
-| threshold, model | each corner | not run | not run | model | no model run |
-| threshold sigma, model | each corner | not run | not run | model | no model run |
-| noise, input-referred | tt, .noise and kT/C estimate | not run | not run | model | no model run |
-| fake-hit rate | each corner | not run | not run | model | no model run |
-| longest frame | each corner | not run | not run | model | no model run |
-| core area | fe_core | 65.3 um2 | 65.3 um2 | drawn layout | signoff run fe_core |
+| threshold | tt | 0.26 fC | 0.263 fC | extracted core | make test, 2026-12-23 |
+| threshold | ss_cold | 0.31 fC | 0.329 fC | extracted core | make test, 2026-12-23 |
+| threshold | ff_hot | 0.191 fC | 0.202 fC | extracted core | make test, 2026-12-23 |
+| threshold sigma | tt, 20 fixed seeds | 0.0168 fC | - | extracted core | make test, 2026-12-23 |
+| latch time, share of the latch phase | tt | 40.2 % (201 ns) | 42 % (841 ns) | extracted core | make test, 2026-12-23 |
+| latch time, share of the latch phase | ss_cold | 50.3 % (252 ns) | 50.1 % (1001 ns) | extracted core | make test, 2026-12-23 |
+| latch time, share of the latch phase | ff_hot | 16.2 % (81 ns) | 16.9 % (338 ns) | extracted core | make test, 2026-12-23 |
+| threshold, model | tt | 0.26 fC | - | model on extracted core | make test, 2026-12-23 |
+| threshold, model | ss_cold | 0.31 fC | - | model on extracted core | make test, 2026-12-23 |
+| threshold, model | ff_hot | 0.192 fC | - | model on extracted core | make test, 2026-12-23 |
+| threshold sigma, model | tt | 0.0169 fC | - | model on extracted core | make test, 2026-12-23 |
+| threshold sigma, model | ss_cold | 0.0126 fC | - | model on extracted core | make test, 2026-12-23 |
+| threshold sigma, model | ff_hot | 0.0217 fC | - | model on extracted core | make test, 2026-12-23 |
+| noise, input-referred | tt, .noise and kT/C estimate | 79.4 e- rms (resets 47, auto-zero 54.2, decision 34.1) | - | model on extracted core | make test, 2026-12-23 |
+| fake-hit rate | tt | 5.4e-33 % | - | model on extracted core | make test, 2026-12-23 |
+| fake-hit rate | ss_cold | 8.5e-73 % | - | model on extracted core | make test, 2026-12-23 |
+| fake-hit rate | ff_hot | 1.2e-11 % | - | model on extracted core | make test, 2026-12-23 |
+| longest frame | tt | 4.934e+04 us | 5.04e+04 us | model on extracted core | make test, 2026-12-23 |
+| longest frame | ss_cold | 9.348e+04 us | 9.948e+04 us | model on extracted core | make test, 2026-12-23 |
+| longest frame | ff_hot | 933.4 us | 1114 us | model on extracted core | make test, 2026-12-23 |
+| core area | fe_core | 65.3 um2 | 65.3 um2 | drawn layout | make test, 2026-12-23 |
 <!-- end of generated modes -->
 
-The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. It adds the .noise of the follower and inverter in the decision phase to the kT/C of both resets and of the auto-zero sample.
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. It adds the .noise of the follower and inverter in the decision phase to the kT/C of both resets and of the auto-zero sample. At 79 e- rms it is above the specification's 60 e- stretch row, because the two resets of the 6.8 fF input node alone take 47 e-. Against thresholds of about 1,200 e- or more it still leaves the fake-hit rate far below 0.01%, which takes the noise and the pixel-to-pixel threshold as independent and normal.
+
+The longest frame is the frame length at which the droop of in brings the threshold down to the 0.15 fC floor, from the model's droop term. At ff_hot you can run frames of up to 0.93 ms in fast mode and 1.11 ms in slow mode. At tt and ss_cold the droop is under 0.4 mV per ms, and frames of tens of milliseconds keep the threshold in its window.
 
 ## Electrical characteristics
 
@@ -122,39 +134,39 @@ Each value is the worst over the row's conditions at that corner, fast and slow 
 <!-- generated by tools/datasheet.py (make datasheet): electrical -->
 | row | limit | mode | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
-| hit_fast | >= 1 | fast | 1 | 1 | 1 | extracted core | signoff sim, frame and threshold at each corner |
-| hit_slow | >= 1 | slow | 1 | 1 | 1 | extracted core | signoff sim, frame and threshold at each corner |
-| no_hit | <= 0 | fast / slow | 0 / 0 | 0 / 0 | 0 / 0 | extracted core | signoff sim, frame and threshold at each corner |
-| latch | <= 100 % | fast / slow | 40.16 / 42.03 | 50.3 / 50.07 | 16.18 / 16.89 | extracted core | signoff sim, frame and threshold at each corner |
-| threshold | 0.15 to 0.35 fC | fast / slow | 0.2602 / 0.2633 | 0.3102 / 0.3289 | 0.1914 / 0.2023 | extracted core | signoff sim, frame and threshold at each corner |
-| threshold_sigma | <= 0.03 fC | fast | 0.01684 | - | - | extracted core | signoff sim, frame and threshold at each corner |
-| power_fast | <= 100 nW | fast | 11.34 | 3.627 | 28.36 | extracted core | signoff sim, frame and threshold at each corner |
-| power_slow | <= 60 nW | slow | 5.186 | 1.74 | 14.16 | extracted core | signoff sim, frame and threshold at each corner |
-| function_typical | <= 0 | - | not run | - | - | - | not run |
-| function | <= 0 | - | not run | not run | not run | - | not run |
-| az_stability | >= 60 deg | - | not run | not run | not run | - | not run |
-| model_agreement | <= 0.03 fC | - | not run | not run | not run | - | not run |
-| noise (stretch) | <= 60 e- rms | - | not run | - | - | - | not run |
-| fake_hit (stretch) | <= 0.01 % | - | not run | not run | not run | - | not run |
-| sequencer_bench | <= 0 | - | not run | - | - | - | not run |
-| sequencer_reset | <= 0 | - | not run | - | - | - | not run |
-| flow_setup_slack | >= 0 ns | - | not run | - | - | - | not run |
-| flow_hold_slack | >= 0 ns | - | not run | - | - | - | not run |
-| flow_violations | <= 0 | - | not run | - | - | - | not run |
-| hold_droop | <= 4.6 mV | fast / slow | 0.6614 / 0.1322 | 0.02011 / 0.1376 | 2.414 / 2.422 | extracted core | signoff sim, frame and threshold at each corner |
-| idle_current | <= 1 nA | fast / slow | 0.003984 / 0.004222 | 0.00539 / 0.003265 | 0.07792 / 0.05876 | extracted core | signoff sim, frame and threshold at each corner |
-| az_residual | <= 1 mV | - | not run | not run | not run | - | not run |
-| threshold_history | <= 0.01 fC | - | not run | not run | not run | - | not run |
-| disc_in_drift | <= 0.55 mV | - | not run | not run | not run | - | not run |
-| startup_settle | <= 2 % | - | not run | not run | not run | - | not run |
-| sequencer_rearm | <= 0 | - | not run | - | - | - | not run |
+| hit_fast | >= 1 | fast | 1 | 1 | 1 | extracted core | make test, 2026-12-23 |
+| hit_slow | >= 1 | slow | 1 | 1 | 1 | extracted core | make test, 2026-12-23 |
+| no_hit | <= 0 | fast / slow | 0 / 0 | 0 / 0 | 0 / 0 | extracted core | make test, 2026-12-23 |
+| latch | <= 100 % | fast / slow | 40.16 / 42.03 | 50.3 / 50.07 | 16.18 / 16.89 | extracted core | make test, 2026-12-23 |
+| threshold | 0.15 to 0.35 fC | fast / slow | 0.2602 / 0.2633 | 0.3102 / 0.3289 | 0.1914 / 0.2023 | extracted core | make test, 2026-12-23 |
+| threshold_sigma | <= 0.03 fC | fast | 0.01684 | - | - | extracted core | make test, 2026-12-23 |
+| power_fast | <= 100 nW | fast | 11.34 | - | - | extracted core | make test, 2026-12-23 |
+| power_slow | <= 60 nW | slow | 5.186 | - | - | extracted core | make test, 2026-12-23 |
+| function_typical | <= 0 | - | 0 | - | - | extracted core | make test, 2026-12-23 |
+| function | <= 0 | - | 0 | 0 | 0 | extracted core | make test, 2026-12-23 |
+| az_stability | >= 60 deg | fast / slow | 104.2 / 106.9 | 106.2 / 108.7 | 102.5 / 105.4 | extracted core | make test, 2026-12-23 |
+| model_agreement | <= 0.03 fC | fast | 4.405e-05 | 0.0003379 | 0.0002828 | model on the extracted core | make test, 2026-12-23 |
+| noise (stretch) | <= 60 e- rms | fast | 79.42 (unmet) | - | - | model on the extracted core | make test, 2026-12-23 |
+| fake_hit (stretch) | <= 0.01 % | fast | 5.401e-33 | 8.501e-73 | 1.165e-11 | model on the extracted core | make test, 2026-12-23 |
+| sequencer_bench | <= 0 | - | 0 | - | - | RTL | make test, 2026-12-23 |
+| sequencer_reset | <= 0 | - | 0 | - | - | RTL | make test, 2026-12-23 |
+| flow_setup_slack | >= 0 ns | - | 72.36 | - | - | routed layout | make test, 2026-12-23 |
+| flow_hold_slack | >= 0 ns | - | 0.185 | - | - | routed layout | make test, 2026-12-23 |
+| flow_violations | <= 0 | - | 0 | - | - | routed layout | make test, 2026-12-23 |
+| hold_droop | <= 4.6 mV | fast / slow | 0.6614 / 0.1322 | 0.02011 / 0.1376 | 2.414 / 2.422 | extracted core | make test, 2026-12-23 |
+| idle_current | <= 1 nA | fast / slow | 0.003984 / 0.004222 | 0.00539 / 0.003265 | 0.07792 / 0.05876 | extracted core | make test, 2026-12-23 |
+| az_residual | <= 1 mV | fast / slow | 0.007 / 0.004 | 0.04 / 0.015 | 0.003 / 0.001 | extracted core | make test, 2026-12-23 |
+| threshold_history | <= 0.01 fC | fast / slow | 0.00625 / 0.00625 | 0.009375 / 0.009375 | 0.00625 / 0.00625 | extracted core | make test, 2026-12-23 |
+| disc_in_drift | <= 0.55 mV | fast / slow | 0.3799 / 0.1628 | 0.4415 / 0.1101 | 0.1656 / 0.106 | extracted core | make test, 2026-12-23 |
+| startup_settle | <= 2 % | fast / slow | 0.09661 / 0.07735 | 0.3779 / 0.178 | 0.03331 / 0.02872 | extracted core | make test, 2026-12-23 |
+| sequencer_rearm | <= 0 | - | 0 | - | - | RTL | make test, 2026-12-23 |
 
 The drawn core's own configuration:
 
 | row | limit | mode | tt | ss_cold | ff_hot | view | run |
 |---|---|---|---|---|---|---|---|
-| core_area | <= 100 um2 | - | 65.28 | - | - | drawn layout | signoff run fe_core |
-| az_stability | >= 60 deg | fast / slow | 104.2 / 106.9 | 106.2 / 108.7 | 102.5 / 105.4 | extracted core | signoff run fe_core |
+| core_area | <= 100 um2 | - | 65.28 | - | - | drawn layout | make test, 2026-12-23 |
+| az_stability | >= 60 deg | fast / slow | 104.2 / 106.9 | 106.2 / 108.7 | 102.5 / 105.4 | extracted core | make test, 2026-12-23 |
 <!-- end of generated electrical -->
 
 ## Curves
@@ -167,10 +179,16 @@ Almost all the power of a pixel is the charge drawn during its reads, so it is p
 
 ![Power against frame rate](power_frame_rate.png)
 
-The threshold distribution across a column comes from the model, which draws the mismatch of every pixel of a 24-pixel column.
+The threshold distribution across a column comes from the model. It draws the 24 pixels of one column once, with a fixed seed, and places them at each corner by that corner's mean and sigma, so the same pixel is high or low at every corner. The sigma comes from eight fixed mismatch seeds of the model's block runs. At ff_hot in fast mode one pixel of the drawn column lies at 0.137 fC, below the floor, and at ss_cold one lies at 0.351 fC, just above the ceiling. With the model's mean and sigma at ff_hot, about 3% of the pixels of a large matrix fall below 0.15 fC in fast mode, which matches the 3 sigma tails of the 20-seed transistor runs at that corner (`make mismatch`, README).
 
 <!-- generated by tools/datasheet.py (make datasheet): column -->
-The threshold distribution across a column needs the model's runs, which were not made for this version, so its curve is not drawn.
+![Threshold across a 24-pixel column](column_threshold.png)
+
+| corner | mode | mean (fC) | sigma (fC) | lowest (fC) | highest (fC) | view | run |
+|---|---|---|---|---|---|---|---|
+| tt | fast | 0.264 | 0.024 | 0.218 | 0.315 | model on extracted core | make test, 2026-12-23 |
+| ss_cold | fast | 0.313 | 0.0178 | 0.278 | 0.351 | model on extracted core | make test, 2026-12-23 |
+| ff_hot | fast | 0.197 | 0.0307 | 0.137 | 0.262 | model on extracted core | make test, 2026-12-23 |
 <!-- end of generated column -->
 
 The drawn core takes 9.40 x 6.94 um. Its picture is drawn from the GDS of `make layout` by `make layout-png`.
@@ -185,10 +203,7 @@ The target makes its own runs in `build/datasheet`, one after another on two cor
 
 | run | command | corners |
 |---|---|---|
-| datasheet model runs | `signoff sim signoff/frontend.toml model` | tt, ss_cold, ff_hot |
 | datasheet frame runs | the frame bench with no charge, both modes, frame_us of 50, 100, 200, 500, 1000 and 2000 | tt |
 | datasheet waves runs | `bench/waves.sp` through `mk/datasheet.toml`, both modes, 0 and 0.4 fC | tt |
 
-The model runs come first, and the target stops when one of them has written no `model.json`. Each run uses the extracted core, and each curve names its run and view in its title. Set `DATASHEET_RUN` to the words that name the sign-off run in the tables (the default is `signoff run`).
-
-`tools/datasheet.py build --without-model` writes the same parts with the model's lines marked not run and no column curve. It is meant for the time before the model bench exists, and `make datasheet` never uses it.
+The model's figures are not simulated again: the target reads the `model.json` that the model bench wrote at each corner in the same sign-off run, and it stops when one is missing. Each run uses the extracted core, and each curve names its run and view in its title. Set `DATASHEET_RUN` to the words that name the sign-off run in the tables (the default is `signoff run`).

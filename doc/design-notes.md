@@ -62,6 +62,22 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 
 **Tool files outside build.** KLayout and the GUI library created folders in the home directory and under /tmp. The flow script points KLAYOUT_HOME and XDG_RUNTIME_DIR into build/flow.
 
+## Model
+
+**A ramp through the balance.** The model's first block run measured the comparator's offset as the level of in at which out crossed its auto-zero level while a constant current ramped the floating in. Near its trip point out follows disc_in with a time constant of a few hundred nanoseconds, and the level that disc_in reached for a given in depended on where out had been, because inverter 2's inner node shares charge with disc_in while out is low. Two runs disagreed by 4 mV at the same in (tt, extracted core). The offset is now found by halving the threshold switch's level in a short frame of the real read, so that out has the history it has in the pixel near its threshold.
+
+**The latch does not decide at the trip point.** At the threshold, out sat 46 mV below its auto-zero level just before lat rose (tt), because enabling inverter 2 kicks the pair. A model that took the balance of disc_in or of out before the latch put the threshold at 0.240 to 0.252 fC against 0.260 fC from the search. The halving reads the latched bit, so the kick is part of the measured offset.
+
+**C_in during auto-zero.** C_in taken from a charge step in the middle of auto-zero was 6.85 fF at tt but 4.78 fF at ss_cold, where in was still moving with the follower's turn-on, and the model missed the threshold by 0.094 fC there. C_in now comes from two short frames, one empty and one with 0.26 fC injected where the threshold search injects it (6.8 fF at every corner).
+
+**Noise referred through a vanishing gain.** Dividing the decision's output noise by the gain at each frequency made the noise above the inverter's bandwidth grow without bound, 2,500 e- at tt. The output noise is now weighted by the double sampling and divided by the gain for a charge step a decade below the sampling's first peak.
+
+**Bias of the noise configuration.** With 1 Tohm resistors holding in and disc_in for .noise, the off devices' leakage moved disc_in 2.7 mV off its trip point and out sat at 0.64 V instead of 0.46 V. Noiseless 1 Gohm resistors now hold both within 0.1 mV, with their poles near 20 kHz, below the band that the double sampling passes.
+
+**Gain measured while out moves.** The gain from in to disc_in read 40 ns after a small charge step was 0.75 at tt and 0.34 at ff_hot, because out had already moved and pulled disc_in through the inverter's gate-drain capacitance. It now comes from an .ac analysis at 1 MHz with out held by a 1 uF load (0.57 at tt).
+
+**Slow block runs.** The first block frames ran a third read for calibration at reltol 1e-5 and took 14 s each, so one corner of the model bench took about 15 minutes. The offset runs now stop once the bit is held and run at reltol 1e-4, which moves out before the latch by about 1 mV (under 0.1 mV referred to in), and a corner takes about 7 minutes.
+
 ## Benches
 
 **Floating probe node.** The frame bench's behavioural probe read v(xdut.xcore.out), but out is a port of fe_core, so the net is xdut.out. ngspice created a new node with nothing but the probe on it and the operating point failed as a singular matrix. The probe now names the parent's net.
