@@ -116,7 +116,7 @@ def test_rtl_edges_match(tmp_path):
     image = tmp_path / "seq_edges_tb.vvp"
     sources = [ROOT / "rtl/fe_sequencer.sv", ROOT / "bench/seq_cosim.sv",
                ROOT / "bench/seq_edges_tb.sv"]
-    subprocess.run(["iverilog", "-g2012", "-s", "seq_edges_tb", "-o", str(image), *sources],
+    subprocess.run(["iverilog", "-g2012", f"-I{ROOT / 'bench'}", "-s", "seq_edges_tb", "-o", str(image), *sources],
                    check=True)
     run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
     log = phases.parse_log(run.stdout)
