@@ -2,7 +2,7 @@
 
 import pytest
 
-from helpers import write
+from helpers import LATCH_ROW, THRESHOLD_ROW, write
 import corners
 
 HEADER = "row,where,value,unit,netlist\n"
@@ -24,20 +24,7 @@ vdd = 1.62
 temp = 0
 res = "high"
 cap = "high"
-
-[[spec]]
-name = "threshold"
-figure = "threshold.qthr_fc"
-min = 0.15
-max = 0.35
-unit = "fC"
-
-[[spec]]
-name = "latch"
-figure = "frame.latch_pct"
-max = 100
-unit = "%"
-
+""" + THRESHOLD_ROW + LATCH_ROW + """
 [[spec]]
 name = "az_stability"
 figure = "az_loop.phase_margin_deg"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import write
+from helpers import LATCH_ROW, THRESHOLD_ROW, write
 import datasheet
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -15,20 +15,7 @@ HEADER = "row,where,value,unit,netlist\n"
 
 @pytest.fixture
 def config(tmp_path):
-    return write(tmp_path, "limits.toml", """
-[[spec]]
-name = "threshold"
-figure = "threshold.qthr_fc"
-min = 0.15
-max = 0.35
-unit = "fC"
-
-[[spec]]
-name = "latch"
-figure = "frame.latch_pct"
-max = 100
-unit = "%"
-
+    return write(tmp_path, "limits.toml", THRESHOLD_ROW + LATCH_ROW + """
 [[spec]]
 name = "power_fast"
 figure = "frame.pixel_nw"

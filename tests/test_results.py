@@ -2,26 +2,13 @@
 
 import pytest
 
-from helpers import write
+from helpers import POWER_FAST_ROW, THRESHOLD_ROW, write
 import results
 
 
 @pytest.fixture
 def config(tmp_path):
-    write(tmp_path, "limits.toml", """
-[[spec]]
-name = "threshold"
-figure = "threshold.qthr_fc"
-min = 0.15
-max = 0.35
-unit = "fC"
-
-[[spec]]
-name = "power_fast"
-figure = "frame.pixel_nw"
-max = 100
-unit = "nW"
-""")
+    write(tmp_path, "limits.toml", THRESHOLD_ROW + POWER_FAST_ROW)
     return write(tmp_path, "top.toml", 'include = "limits.toml"\n')
 
 
