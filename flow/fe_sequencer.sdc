@@ -8,7 +8,7 @@ create_clock -name clk -period $clock_period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# A rise of frame_start toggles the re-arm flop, so frame_start is a clock of
+# A rise of frame_start sets the re-arm flop, so frame_start is a clock of
 # its own, with the shortest read window (8 clocks) as its period. The clock is
 # placed on the flop's clock pin rather than on the port, because from the port
 # it would also run through the gates where the clk domain reads frame_start,
@@ -40,7 +40,7 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # The two clocks have no phase relation, so neither crossing has a hold check.
 # frame_start must rise at least one clock period before the first clock of a
-# window, which bounds the re-arm toggle into the clk domain. The release of
+# window, which bounds the re-arm request into the clk domain. The release of
 # rst_n at the re-arm flop keeps the same bound.
 set_false_path -hold -from [get_clocks frame_start] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks frame_start]

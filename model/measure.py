@@ -76,32 +76,17 @@ def value_at(scale, values, point):
     return values[-1]
 
 
-def crossing(scale, values, level, rising, start=None):
-    """Return the first point after start where values cross level in one direction."""
+def crossings(scale, values, level, rising):
+    """Every point where values cross level in one direction, linearly interpolated."""
+    found = []
     for index in range(1, len(scale)):
-        if start is not None and scale[index - 1] < start:
-            continue
         before, after = values[index - 1] - level, values[index] - level
         upward = before < 0 <= after
         downward = before > 0 >= after
         if (rising and upward) or (not rising and downward):
             share = before / (before - after)
-            return scale[index - 1] + share * (scale[index] - scale[index - 1])
-    direction = "rising" if rising else "falling"
-    raise MeasureError(f"no {direction} crossing of {level}")
-
-
-def slope(first, second):
-    """Least-squares slope of second against first."""
-    count = len(first)
-    if count < 2 or count != len(second):
-        raise MeasureError("a slope needs two or more pairs")
-    mean_first = sum(first) / count
-    mean_second = sum(second) / count
-    spread = sum((value - mean_first) ** 2 for value in first)
-    if spread == 0:
-        raise MeasureError("a slope needs more than one value of the first")
-    return sum((a - mean_first) * (b - mean_second) for a, b in zip(first, second)) / spread
+            found.append(scale[index - 1] + share * (scale[index] - scale[index - 1]))
+    return found
 
 
 def weighted_power(frequency, density, weight):

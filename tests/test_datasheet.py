@@ -276,7 +276,7 @@ def test_waves_file_repeated_time(tmp_path):
     columns = {"time": [0.0, 1e-9, 2e-9], "v(in)": [0.0, 2.0, 3.0]}
     found = datasheet.read_waves(write(tmp_path, "short.txt", text), names=("time", "v(in)"))
     assert found == columns
-    with pytest.raises(datasheet.DatasheetError, match="time falls"):
+    with pytest.raises(datasheet.DatasheetError, match="scale column falls"):
         datasheet.read_waves(write(tmp_path, "back.txt", "time v(in)\n0 0\n2e-9 1\n1e-9 2\n"), names=("time", "v(in)"))
 
 
@@ -291,7 +291,7 @@ def test_waves_file_missing_column_fails(tmp_path):
 def test_waves_file_garbled_fails(tmp_path):
     text = wave_text(read_wave(1)).replace("e-", "x-", 1)
     path = write(tmp_path, "waves.txt", text)
-    with pytest.raises(datasheet.DatasheetError, match="not a number"):
+    with pytest.raises(datasheet.DatasheetError, match="not a row of numbers"):
         datasheet.read_waves(path)
 
 

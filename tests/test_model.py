@@ -37,16 +37,18 @@ def test_printed_values_garbled_or_doubled():
         measure.printed_values("hit_volts = 1.8\nhit_volts = 0\n", ["hit_volts"])
 
 
-def test_table_ramp_crossing_and_value(tmp_path):
+def test_table_ramp_crossings_and_value(tmp_path):
     print("crossings of a known ramp in both directions")
     rows = ["time v(a)"] + [f"{step * 1e-9:.3e} {0.1 * step:.4f}" for step in range(11)]
     scale, ramp = measure.read_table(write(tmp_path, "ramp.txt", "\n".join(rows)), 2)
-    assert measure.crossing(scale, ramp, 0.25, rising=True) == pytest.approx(2.5e-9)
+    assert measure.crossings(scale, ramp, 0.25, rising=True) == [pytest.approx(2.5e-9)]
     assert measure.value_at(scale, ramp, 4.2e-9) == pytest.approx(0.42)
-    with pytest.raises(measure.MeasureError, match="no falling crossing"):
-        measure.crossing(scale, ramp, 0.25, rising=False)
+    assert measure.crossings(scale, ramp, 0.25, rising=False) == []
     falling = [1 - value for value in ramp]
-    assert measure.crossing(scale, falling, 0.25, rising=False) == pytest.approx(7.5e-9)
+    assert measure.crossings(scale, falling, 0.25, rising=False) == [pytest.approx(7.5e-9)]
+    triangle = ramp[:6] + ramp[4::-1]
+    assert measure.crossings(scale, triangle, 0.25, rising=True) == [pytest.approx(2.5e-9)]
+    assert measure.crossings(scale, triangle, 0.25, rising=False) == [pytest.approx(7.5e-9)]
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.value_at(scale, ramp, 2e-8)
 
@@ -64,14 +66,6 @@ def test_table_repeated_time_and_bad_rows(tmp_path):
         measure.read_table(write(tmp_path, "text.txt", "0 0\n1e-9 x\n"), 2)
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.read_table(tmp_path / "none.txt", 2)
-
-
-def test_slope_known_and_degenerate():
-    print("slope of a known line")
-    assert measure.slope([0, 1, 2, 3], [1, 3, 5, 7]) == pytest.approx(2)
-    assert measure.slope([3, 2, 1, 0], [7, 5, 3, 1]) == pytest.approx(2)
-    with pytest.raises(measure.MeasureError):
-        measure.slope([1, 1], [2, 3])
 
 
 def test_white_noise_through_double_sampling():

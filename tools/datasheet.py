@@ -9,6 +9,12 @@ from pathlib import Path
 
 import results
 
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import measure  # noqa: E402
+
 CORNERS = results.CORNERS
 MODES = (1, 0)
 MODE_NAMES = {1: "fast", 0: "slow"}
@@ -172,57 +178,28 @@ def power_points(rows, values, frames):
 def read_waves(path, names=WAVE_COLUMNS):
     """Columns of a wrdata file with one time scale and vector names, by name."""
     try:
-        lines = Path(path).read_text().split("\n")
+        header = Path(path).read_text().split("\n", 1)[0].split()
     except OSError as error:
         raise DatasheetError(str(error)) from None
-    wanted = names
-    names = lines[0].split()
-    missing = [name for name in wanted if name not in names]
+    missing = [name for name in names if name not in header]
     if missing:
         raise DatasheetError(f"{path}: no column {', '.join(missing)}")
-    columns = {name: [] for name in names}
-    for number_, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(names):
-            raise DatasheetError(f"{path}:{number_}: {len(words)} values for {len(names)} columns")
-        try:
-            numbers = [float(word) for word in words]
-        except ValueError:
-            raise DatasheetError(f"{path}:{number_}: a value is not a number") from None
-        # keep the last of points at one time, as ngspice writes at breakpoints
-        if columns["time"] and numbers[0] <= columns["time"][-1]:
-            if numbers[0] < columns["time"][-1]:
-                raise DatasheetError(f"{path}:{number_}: time falls")
-            for column in columns.values():
-                column.pop()
-        for name, value in zip(names, numbers):
-            columns[name].append(value)
-    if len(columns["time"]) < 2:
-        raise DatasheetError(f"{path}: fewer than two time points")
-    return columns
+    try:
+        return dict(zip(header, measure.read_table(path, len(header))))
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def crossings(times, values, level, edge):
-    """Times where values cross level, rising or falling, linearly interpolated."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1] - level, values[index] - level
-        if edge == "rise" and before < 0 <= after or edge == "fall" and before >= 0 > after:
-            share = before / (before - after)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
+    """Times where values cross level on a rising or falling edge."""
+    return measure.crossings(times, values, level, rising=edge == "rise")
 
 
 def value_at(times, values, when):
-    if not times[0] <= when <= times[-1]:
-        raise DatasheetError(f"{when:g} s is outside the waveform")
-    for index in range(1, len(times)):
-        if times[index] >= when:
-            share = (when - times[index - 1]) / (times[index] - times[index - 1])
-            return values[index - 1] + share * (values[index] - values[index - 1])
-    return values[-1]
+    try:
+        return measure.value_at(times, values, when)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_case(columns):
