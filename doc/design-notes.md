@@ -115,3 +115,5 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 **A comparison read as a redirection.** In the datasheet's waveform deck, `let hit = hit_volts > half_vdd` in the control section wrote a file named half_vdd and printed hit = 1.8, because ngspice reads `>` there as output redirection. The deck uses `gt`.
 
 **Repeated time points.** wrdata at the default seven digits printed some time points twice, and ngspice also prints breakpoints twice. The decks that write tables set numdgt=10 or are read by a reader that keeps the later of two rows at one time and fails on a time that falls.
+
+**A layout figure with no corner.** signoff places the core's area at "the bounding box of fe_core" rather than at a corner, and the datasheet's mode parser failed on it. A value whose place does not start with a corner now counts as having no mode and is shown under tt only, as the results tables do.
