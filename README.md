@@ -121,7 +121,7 @@ The project needs the sign-off command `signoff`, which is installed on the buil
 | `make sweep`, `make mismatch`, `make crossings` | the records beyond the CI corners above |
 | `make results` | the results tables above, from the last `make test` |
 
-CI (`.ci/run`) installs pytest, checks that the tools are on the machine, runs `make test` and prints `signoff/pending`. A whole CI run on a clean clone with 8 cores and an empty HOME took 1421 s on 2026-12-23. The pixel configuration's rows took 1114 s, most of it the model bench (about 7 minutes at each corner, in parallel with the other benches), its three planted faults 297 s, and the drawn core's configuration a few seconds. That is within the 30 minutes that CI aims at.
+CI (`.ci/run`) installs pytest, checks that the tools are on the machine, runs `make test` and prints `signoff/pending`. A whole CI run on a clean clone with 8 cores and an empty HOME took 1319 s on 2026-12-23 (an earlier clean run of the same design took 1421 s). The pixel configuration's rows took 1017 s, most of it the model bench (about 7 minutes at each corner, in parallel with the other benches), its three planted faults 292 s, and the drawn core's configuration a few seconds. That is within the 30 minutes that CI aims at.
 
 ## Ports of fe_pixel
 
