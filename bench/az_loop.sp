@@ -14,8 +14,10 @@
 
 * supplies and references
 vsupply vdd 0 {vdd}
-vref1 vref1 0 {vref1_level}
-vref2 vref2 0 {vref1_level+dvref}
+vref1 vref1_source 0 {vref1_level}
+vref2 vref2_source 0 {vref1_level+dvref}
+xline_vref1 vref1_source vref1 reference_line
+xline_vref2 vref2_source vref2 reference_line
 
 * auto-zero state: bias, follower and inverter 1 on, az closed, in parked at vref2
 vbias bias 0 {vdd}

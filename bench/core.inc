@@ -9,9 +9,12 @@
 csensor in 0 5f
 
 * The core's reset and threshold switches have their own levels, reset_level and
-* threshold_level, which each deck drives. vref1 also gates the bias units, so it
-* must not move when the reset level does.
-xcore vdd 0 in reset_level threshold_level rst thr fol tail vbp az az_n lat lat_n hold hold_n disc_in disc_in out fe_core
+* threshold_level, which each deck drives through the same reference line as vref1
+* and vref2. vref1 also gates the bias units, so it must not move when the reset
+* level does.
+xline_reset reset_level reset_pixel reference_line
+xline_threshold threshold_level threshold_pixel reference_line
+xcore vdd 0 in reset_pixel threshold_pixel rst thr fol tail vbp az az_n lat lat_n hold hold_n disc_in disc_in out fe_core
 xbias vdd 0 vref1 bias fast vbp tail fe_bias
 xoutbuf vdd 0 out hold_n hit fe_outbuf
 

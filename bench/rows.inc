@@ -8,9 +8,12 @@
 
 * supplies: the pixel's own, the references, the row drivers'
 vsupply vdd 0 {vdd}
-vref1 vref1 0 {vref1_level}
-vref2 vref2 0 {vref1_level+dvref}
+vref1 vref1_source 0 {vref1_level}
+vref2 vref2_source 0 {vref1_level+dvref}
 vdigital vdig 0 {vdd}
+
+xline_vref1 vref1_source vref1 reference_line
+xline_vref2 vref2_source vref2 reference_line
 
 * one kit buffer and one row line for each phase
 .subckt row_line in out vdig
