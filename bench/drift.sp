@@ -14,8 +14,9 @@
 .param t_lat_on={t_read+9*t_half}
 .param t_hold_on={t_read+11*t_half}
 .param t_balance={t_az_off+5n}
-.csparam t_stop={t_read+12*t_half}
-.csparam t_decided={t_read+12*t_half}
+.param t_select={t_read+12*t_half}
+.csparam t_stop={t_select+200n}
+.csparam t_decided={t_select+125n}
 .csparam half_vdd={vdd/2}
 
 * drift window
@@ -40,6 +41,10 @@ vhold_q hold_q 0 pwl(0 {vdd} {t_read} {vdd} {t_read+1n} 0 {t_hold_on} 0 {t_hold_
 vhold_n_q hold_n_q 0 pwl(0 0 {t_read} 0 {t_read+1n} {vdd} {t_hold_on} {vdd} {t_hold_on+1n} 0)
 vfast_q fast_q 0 {vdd*fast}
 
+* readout of the held bit: sel for half a clock, col_bit read as it ends
+vsel_q sel_q 0 pwl(0 0 {t_select} 0 {t_select+1n} {vdd} {t_select+125n} {vdd} {t_select+126n} 0)
+vpark_q park_q 0 0
+
 * bit held from the previous read
 .ic v(xdut.disc_in)={prior_bit*vdd}
 
@@ -49,7 +54,7 @@ isensor in 0 pulse(0 {balance_fc*1f/2n} {t_balance} 0.2n 0.2n 1.8n 1)
 
 .control
 set num_threads=1
-save v(hit) v(xdut.disc_in)
+save v(col_bit) v(xdut.disc_in)
 set failed = 0
 
 * check the bracket at -0.3 and 0.3 fC
@@ -59,7 +64,7 @@ alterparam balance_fc = $low
 reset
 tran 1n $&t_stop 0 20n
 let bit = -1
-meas tran bit find v(hit) at=$&t_decided
+meas tran bit find v(col_bit) at=$&t_decided
 if bit < 0
   set failed = 1
 end
@@ -68,7 +73,7 @@ alterparam balance_fc = $high
 reset
 tran 1n $&t_stop 0 20n
 let bit = -1
-meas tran bit find v(hit) at=$&t_decided
+meas tran bit find v(col_bit) at=$&t_decided
 if bit < 0
   set failed = 1
 end
@@ -89,7 +94,7 @@ if $failed = 0
     reset
     tran 1n $&t_stop 0 20n
     let bit = -1
-    meas tran bit find v(hit) at=$&t_decided
+    meas tran bit find v(col_bit) at=$&t_decided
     if bit < 0
       set failed = 1
     end

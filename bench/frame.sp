@@ -7,10 +7,13 @@
 .param fast=1 frame_us=200 charge_fc=0.4
 .option gmin=1e-15 reltol=1e-3 abstol=1e-14 chgtol=1e-18 method=gear
 
-* two read windows one frame apart, 8 clocks fast or 32 slow at 4 MHz
-.param clocks={fast == 1 ? 8 : 32}
+* two read windows one frame apart at 4 MHz: the read (8 clocks fast or 32 slow),
+* the readout of 24 pixels and the clock that ends the park
+.param read_clocks={fast == 1 ? 8 : 32}
+.param clocks={read_clocks+25}
 .param t_window1=1u
 .param t_window2={t_window1+frame_us*1u}
+.param t_reads={read_clocks*250n}
 .param t_windows={clocks*250n}
 .param t_charge={t_window1+t_windows+300n}
 .param t_decided={t_window2+t_windows+300n}
@@ -27,15 +30,18 @@ vclock2 clock_2 0 pulse(0 {vdd} {t_window2} 1n 1n 124n 250n {clocks})
 * sensor: a 2 ns pulse of collected charge
 isensor in 0 pulse(0 {charge_fc*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
 
-* the bit after the deciding read
-.meas tran hit_volts find v(hit) at={t_decided}
-.meas tran hit param='hit_volts > vdd/2 ? 1 : 0'
+* the pixel's bit as the sequencer takes it off col at the end of the readout's
+* first half clock, read while dout_valid marks it
+* A bit with no strobe reads as 0.5, which fails both the hit and the no-hit rows.
+.meas tran hit_volts find v(dout) at={t_window2+t_reads+200n}
+.meas tran strobe_volts find v(dout_valid) at={t_window2+t_reads+200n}
+.meas tran hit param='strobe_volts > vdd/2 ? (hit_volts > vdd/2 ? 1 : 0) : 0.5'
 
 * latch time in the deciding read, as a share of lat rising to thr rising
 bapart apart 0 v=abs(v(xdut.out)-v(xdut.disc_in))
 .meas tran t_lat when v(lat)={vdd/2} rise=1 td={t_window2}
 .meas tran t_thr when v(thr)={vdd/2} rise=1 td={t_window2}
-.meas tran t_apart when v(apart)={0.9*vdd} rise=1 td={t_window2+t_windows*8.5/16}
+.meas tran t_apart when v(apart)={0.9*vdd} rise=1 td={t_window2+t_reads*8.5/16}
 .meas tran latch_pct param='100*(t_apart-t_lat)/(t_thr-t_lat)'
 
 * power of vdd, vref1 and vref2 over one frame period from the first window
@@ -49,11 +55,11 @@ bapart apart 0 v=abs(v(xdut.out)-v(xdut.disc_in))
 .meas tran idle_na param='-idle_amps*1e9'
 * in is compared with the follower on at both ends, because the idle follower
 * couples fol_out's drift into in and gives it back when it turns on again
-.meas tran in_start find v(in) at={t_window1+t_windows*14.9/16}
-.meas tran in_end find v(in) at={t_window2+t_windows*5.9/16}
+.meas tran in_start find v(in) at={t_window1+t_reads*14.9/16}
+.meas tran in_end find v(in) at={t_window2+t_reads*5.9/16}
 .meas tran droop_mv param='abs(in_start-in_end)*1000'
 
-.save v(hit) v(lat) v(thr) v(apart) v(in) i(vsupply) i(vref1) i(vref2)
+.save v(dout) v(dout_valid) v(lat) v(thr) v(apart) v(in) i(vsupply) i(vref1) i(vref2)
 
 .control
 set num_threads=1

@@ -9,7 +9,9 @@
 * a set-up read, six fast frames, then six slow ones, 100 us each
 .param t_frame=100u
 .param t_first=1u
-.param fast_window={8*250n} slow_window={32*250n}
+* each window holds the read (8 clocks fast or 32 slow), 24 readout clocks and the
+* clock that ends the park
+.param fast_window={33*250n} slow_window={57*250n}
 .param t_slow={t_first+7*t_frame}
 .param t_speed_low={t_first+6.5*t_frame}
 .csparam t_first={t_first}
@@ -24,7 +26,7 @@ vspeed speed_source 0 pwl(0 {vdd} {t_speed_low} {vdd} {t_speed_low+1n} 0)
 vframe_fast frame_source frame_slow pulse(0 {vdd} {t_first-100n} 1n 1n {fast_window+200n} {t_frame} 7)
 vframe_slow frame_slow 0 pulse(0 {vdd} {t_slow-100n} 1n 1n {slow_window+200n} {t_frame} 6)
 
-* 4 MHz clock, built in the control section: 8 clocks in each fast window, 32 in each slow one
+* 4 MHz clock, built in the control section: 33 clocks in each fast window, 57 in each slow one
 vclock clock_source 0 pwl(0 0 1 0)
 
 * sensor: 2, 0.4 and 10 fC every sixth frame, each after the slow window's length
@@ -34,17 +36,17 @@ isensor_10 in 0 pulse(0 {10f/2n} {t_first+4*t_frame+slow_window+400n} 0.2n 0.2n 
 
 .control
 set num_threads=1
-save v(hit) v(in)
+save v(dout) v(dout_valid) v(in)
 
 * build the gated clock, one window each frame
-let clocks = 7*8 + 6*32
+let clocks = 7*33 + 6*57
 let points = vector(8*clocks)
 let index = 0
 let window = 0
 while window < 13
-  let count = 8
+  let count = 33
   if window > 6
-    let count = 32
+    let count = 57
   end
   let t_clock = t_first + window*t_frame
   let clock = 0
@@ -67,16 +69,27 @@ alter @vclock[pwl] = points
 
 tran 2n $&t_stop 0 200n
 
-* read the bit between each read and the next, against its frame's charge
-* Frames alternate between a charge of 0.4 fC or more and none.
+* read each pixel bit as the sequencer takes it off col, against its frame's charge
+* Frames alternate between a charge of 0.4 fC or more and none. The bit is taken
+* at the end of the readout's first half clock and read while dout_valid marks it.
 let errors = 0
 let read = 1
 while read <= 12
-  let t_bit = t_first + read*t_frame + 8.25e-6
+  let read_clocks = 8
+  if read > 6
+    let read_clocks = 32
+  end
+  let t_bit = t_first + read*t_frame + read_clocks*250e-9 + 200e-9
   let bit = -1
-  meas tran bit find v(hit) at=$&t_bit
-  if bit < 0
+  let strobe = -1
+  meas tran bit find v(dout) at=$&t_bit
+  meas tran strobe find v(dout_valid) at=$&t_bit
+  if bit < 0 or strobe < 0
     echo "read $&read: no bit measured"
+    quit 1
+  end
+  if strobe < $&half_vdd
+    echo "read $&read: no bit marked by dout_valid"
     quit 1
   end
   if bit > $&half_vdd

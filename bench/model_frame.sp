@@ -22,7 +22,9 @@ vthreshold threshold_level 0 {vref1_level+dvref+threshold_shift_mv*1m}
 .param t_charge={t_read1+t_window+200n}
 isensor in 0 pulse(0 {charge_fc*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
 
-.param t_hit={t_read2+t_window+200n}
+* the bit on col_bit where the sequencer samples it, at the end of the readout's
+* first half clock
+.param t_hit={t_read2+t_window+125n}
 .tran 2n {t_hit+100n} 0 200n
 
 * in after the threshold switch releases, with the follower on
@@ -35,10 +37,10 @@ isensor in 0 pulse(0 {charge_fc*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
 .meas tran disc_in_released find v(disc_in) at={t_read2+5.9*t_half}
 .meas tran in_decision find v(in) at={t_read2+8.9*t_half}
 .meas tran out_decision find v(out) at={t_read2+8.9*t_half}
-.meas tran hit_volts find v(hit) at={t_hit}
+.meas tran hit_volts find v(col_bit) at={t_hit}
 
 .control
 set num_threads=1
-save v(in) v(disc_in) v(out) v(hit)
+save v(in) v(disc_in) v(out) v(col_bit)
 .endc
 .end

@@ -19,6 +19,8 @@ Vph_rst rst_q 0 0
 Vph_az az_q 0 {vdd*auto_zero}
 Vph_az_n az_n_q 0 {vdd*(1-auto_zero)}
 Vph_fast fast_q 0 {vdd*fast}
+Vph_sel sel_q 0 0
+Vph_park park_q 0 0
 vreset reset_level 0 {vref1_level}
 
 * Noiseless 1 Gohm resistors give the floating in and disc_in their levels. Their

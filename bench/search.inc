@@ -3,7 +3,9 @@
 * times in the read that decides, which starts at the deck's t_decide
 .csparam search_az_open={t_decide+5*t_half-2n}
 .csparam search_az_off={t_decide+6*t_half-2n}
-.csparam search_decided={t_decide+t_window+200n}
+* the bit on col_bit at the end of the readout's first half clock, where the
+* sequencer samples it
+.csparam search_decided={t_decide+t_window+125n}
 .csparam search_stop={t_decide+t_window+300n}
 .csparam search_half_vdd={vdd/2}
 
@@ -44,7 +46,7 @@ foreach search_case $search_cases
 
     * read every measure against a value that it can't return
     let bit = -1
-    meas tran bit find v(hit) at=$&search_decided
+    meas tran bit find v(col_bit) at=$&search_decided
     if bit < -0.5
       echo "search: no bit at $&charge fC"
       quit 1
@@ -83,7 +85,7 @@ foreach search_case $search_cases
     reset
     tran 2n $&search_stop 0 200n
     let bit = -1
-    meas tran bit find v(hit) at=$&search_decided
+    meas tran bit find v(col_bit) at=$&search_decided
     if bit < -0.5
       echo "search: no bit at $&search_low_start fC"
       quit 1
@@ -98,7 +100,7 @@ foreach search_case $search_cases
     reset
     tran 2n $&search_stop 0 200n
     let bit = -1
-    meas tran bit find v(hit) at=$&search_decided
+    meas tran bit find v(col_bit) at=$&search_decided
     if bit < -0.5
       echo "search: no bit at $&search_high_start fC"
       quit 1

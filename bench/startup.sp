@@ -28,6 +28,10 @@ vhold_q hold_q 0 pwl(0 {vdd} {t_read} {vdd} {t_read+1n} 0)
 vhold_n_q hold_n_q 0 pwl(0 0 {t_read} 0 {t_read+1n} {vdd})
 vfast_q fast_q 0 {vdd*fast}
 
+* readout idle, with sel low and col held by the keeper
+vsel_q sel_q 0 0
+vpark_q park_q 0 0
+
 * bit held from the previous read
 .ic v(xdut.disc_in)={prior_bit*vdd}
 

@@ -21,7 +21,7 @@ isensor in 0 pulse(0 {charge_fc*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
 
 .control
 set num_threads=1
-save v(hit) v(xdut.disc_in)
+save v(col_bit) v(xdut.disc_in)
 .endc
 
 * one search

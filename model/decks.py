@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 # cells come from signoff's netlist, so the decks' own copies are dropped
-CELL_FILES = ("fe_core", "fe_input", "fe_disc", "fe_bias", "fe_outbuf")
+CELL_FILES = ("fe_core", "fe_input", "fe_disc", "fe_bias", "fe_readout", "fe_colend")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 LIBRARY = re.compile(r"^\s*\.lib\s", re.IGNORECASE)
 SUPPLY = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)

@@ -21,7 +21,7 @@ MODE_NAMES = {1: "fast", 0: "slow"}
 HALF_SLOT_NS = {1: 125.0, 0: 500.0}
 LATCH_HALF_SLOTS = 4
 COLUMN_PIXELS = 24
-WAVE_COLUMNS = ("time", "v(in)", "v(xdut.xcore.fol_out)", "v(xdut.disc_in)", "v(xdut.out)", "v(hit)",
+WAVE_COLUMNS = ("time", "v(in)", "v(xdut.xcore.fol_out)", "v(xdut.disc_in)", "v(xdut.out)", "v(col)",
                 "v(xdut.vbp)", "v(bias)", "v(fol)", "v(az)", "v(rst)", "v(thr)", "v(lat)", "v(hold)",
                 "supply", "leg", "follower", "inverter", "mode", "charge")
 
