@@ -1,17 +1,22 @@
-// Sequencer wrapper for d_cosim
+// Sequencer wrapper for d_cosim, one column
 
 `timescale 1ns / 1ps
 
 module seq_cosim (
-  input  logic [3:0]  controls,
-  output logic [10:0] phases
+  input  logic [4:0]  controls,
+  output logic [15:0] phases
 );
 
-  fe_sequencer sequencer (
+  localparam int PIXELS = 24;
+
+  logic [PIXELS-1:0] sel;
+
+  fe_sequencer #(.COLUMNS(1), .PIXELS(PIXELS)) sequencer (
     .clk         (controls[0]),
     .rst_n       (controls[1]),
     .frame_start (controls[2]),
     .speed       (controls[3]),
+    .col_bit     (controls[4]),
     .bias        (phases[0]),
     .fol         (phases[1]),
     .az          (phases[2]),
@@ -22,7 +27,17 @@ module seq_cosim (
     .lat_n       (phases[7]),
     .hold        (phases[8]),
     .hold_n      (phases[9]),
-    .fast        (phases[10])
+    .fast        (phases[10]),
+    .sel         (sel),
+    .park        (phases[12]),
+    .dout        (phases[13]),
+    .dout_valid  (phases[14]),
+    .dout_pixel  (),
+    .dout_column (),
+    .valid       (phases[15])
   );
+
+  // Pixel 0 stands for the column
+  assign phases[11] = sel[0];
 
 endmodule

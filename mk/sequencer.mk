@@ -3,22 +3,23 @@
 SEQ_IVERILOG ?= iverilog -g2012 -Wall -Ibench
 SEQ_VVP ?= vvp -n
 SEQ_PYTHON ?= python3
-SEQ_RTL := rtl/fe_sequencer.sv bench/seq_cosim.sv
+SEQ_RTL := rtl/fe_sequencer.sv
+SEQ_COSIM := build/seq/seq_cosim.vvp build/seq/seq_column_cosim.vvp
 SEQ_PHASES := build/phases/phases.inc
 
 .PHONY: seq-cosim seq-edges seq-rearm seq-phases seq-check
 
-# d_cosim image with seq_cosim as the only top
-seq-cosim: build/seq/seq_cosim.vvp
+# d_cosim images, one column for the pixel benches and six for the column bench
+seq-cosim: $(SEQ_COSIM)
 
-build/seq/seq_cosim.vvp: $(SEQ_RTL)
+$(SEQ_COSIM): build/seq/%.vvp: bench/%.sv $(SEQ_RTL)
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG) -s seq_cosim -o $@ $^
+	$(SEQ_IVERILOG) -s $* -o $@ $(SEQ_RTL) $<
 
 # Testbench images
-build/seq/seq_%_tb.vvp: bench/seq_%_tb.sv $(SEQ_RTL)
+build/seq/seq_%_tb.vvp: bench/seq_%_tb.sv $(SEQ_RTL) bench/seq_cosim.sv bench/seq_names.svh
 	@mkdir -p $(@D)
-	$(SEQ_IVERILOG) -s seq_$*_tb -o $@ $(SEQ_RTL) $<
+	$(SEQ_IVERILOG) -s seq_$*_tb -o $@ $(SEQ_RTL) bench/seq_cosim.sv $<
 
 # Phase edges of a fast and a slow read after reset
 build/seq/seq_edges.log: build/seq/seq_edges_tb.vvp
@@ -48,7 +49,7 @@ seq-check:
 	@for bench in $(SEQ_CHECKS); do \
 	  echo "compiling seq_$${bench}_tb"; \
 	  $(SEQ_IVERILOG) -s seq_$${bench}_tb -o build/seq/seq_$${bench}_tb.vvp \
-	    rtl/fe_sequencer.sv bench/seq_$${bench}_tb.sv || exit 1; \
+	    $(SEQ_RTL) bench/seq_$${bench}_tb.sv || exit 1; \
 	done
 	@for bench in $(SEQ_CHECKS); do \
 	  echo "running seq_$${bench}_tb"; \
