@@ -5,21 +5,28 @@
 module seq_rearm_tb;
 
   localparam realtime CLOCK_PERIOD = 250ns;
-  localparam logic [10:0] IDLE_SLOW = 11'b00101001000;
-  localparam logic [10:0] IDLE_FAST = 11'b10101001000;
+  localparam int PIXELS = 24;
+  localparam int FAST_CLOCKS = 8 + PIXELS + 1;
+  localparam int SLOW_CLOCKS = 32 + PIXELS + 1;
+  // the phase lines with sel and park low, dout, dout_valid and valid left out
+  localparam logic [15:0] IDLE_SLOW = 16'b0000000101001000;
+  localparam logic [15:0] IDLE_FAST = 16'b0000010101001000;
+  localparam logic [15:0] IDLE_MASK = 16'b0101111111111111;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
   logic        frame_start = 1'b0;
   logic        speed = 1'b0;
-  logic [10:0] phases;
+  logic        col_bit = 1'b0;
+  logic [15:0] phases;
   int          failures = 0;
   int          bias_rises = 0;
+  int          bits = 0;
   realtime     bias_high_time;
   realtime     bias_width;
 
   seq_cosim dut (
-    .controls ({speed, frame_start, rst_n, clk}),
+    .controls ({col_bit, speed, frame_start, rst_n, clk}),
     .phases   (phases)
   );
 
@@ -32,8 +39,14 @@ module seq_rearm_tb;
   always @(negedge phases[0])
     bias_width = $realtime - bias_high_time;
 
+  // Count the bits taken as the matrix takes them
+  always @(posedge clk)
+    if (phases[14] === 1'b1)
+      bits++;
+
   task automatic run_clocks(input int clocks);
     repeat (clocks) begin
+      col_bit = !col_bit;
       clk = 1'b1;
       #(CLOCK_PERIOD / 2);
       clk = 1'b0;
@@ -45,7 +58,7 @@ module seq_rearm_tb;
   task automatic check_window(input string label, input int expected_reads,
                               input logic fast_read);
     realtime expected_width;
-    logic [10:0] idle;
+    logic [15:0] idle;
     expected_width = fast_read ? 1875ns : 7500ns;
     idle = fast_read ? IDLE_FAST : IDLE_SLOW;
     if (bias_rises != expected_reads) begin
@@ -57,13 +70,19 @@ module seq_rearm_tb;
                expected_width);
       failures++;
     end
-    if (phases !== idle) begin
-      $display("FAIL %s: outputs %b after the window, expected %b", label, phases, idle);
+    if (bits != expected_reads * PIXELS) begin
+      $display("FAIL %s: %0d bits taken, expected %0d", label, bits, expected_reads * PIXELS);
+      failures++;
+    end
+    if ((phases & IDLE_MASK) !== idle) begin
+      $display("FAIL %s: outputs %b after the window, expected %b", label, phases & IDLE_MASK,
+               idle);
       failures++;
     end
     $display("checked %s", label);
     bias_rises = 0;
     bias_width = 0;
+    bits = 0;
   endtask
 
   // Run windows with frame_start high only while the clock runs
@@ -90,22 +109,22 @@ module seq_rearm_tb;
     bias_width = 0;
 
     $display("gated frame_start, fast windows");
-    gated_windows("fast", 1'b1, 8, 4);
+    gated_windows("fast", 1'b1, FAST_CLOCKS, 4);
 
     $display("gated frame_start, slow windows");
-    gated_windows("slow", 1'b0, 32, 3);
+    gated_windows("slow", 1'b0, SLOW_CLOCKS, 3);
 
     $display("gated frame_start, back to fast");
-    gated_windows("fast again", 1'b1, 8, 2);
+    gated_windows("fast again", 1'b1, FAST_CLOCKS, 2);
 
     // Hold frame_start high over two windows
     $display("frame_start held over two windows");
     frame_start = 1'b1;
     #(CLOCK_PERIOD);
-    run_clocks(8);
+    run_clocks(FAST_CLOCKS);
     #(CLOCK_PERIOD);
     check_window("held first window", 1, 1'b1);
-    run_clocks(8);
+    run_clocks(FAST_CLOCKS);
     #(CLOCK_PERIOD);
     check_window("held second window", 0, 1'b1);
 
@@ -122,12 +141,12 @@ module seq_rearm_tb;
     #(CLOCK_PERIOD);
     run_clocks(3);
     speed = 1'b0;
-    run_clocks(5);
+    run_clocks(FAST_CLOCKS - 3);
     #(CLOCK_PERIOD);
     frame_start = 1'b0;
     #(CLOCK_PERIOD);
     check_window("speed change, current read", 1, 1'b1);
-    gated_windows("speed change, next read", 1'b0, 32, 1);
+    gated_windows("speed change, next read", 1'b0, SLOW_CLOCKS, 1);
 
     $display("rearm_failures = %0d", failures);
     $finish(0);
