@@ -6,15 +6,21 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-NAMES = ("bias", "fol", "az", "az_n", "rst", "thr", "lat", "lat_n", "hold", "hold_n", "fast")
+PHASES = ("bias", "fol", "az", "az_n", "rst", "thr", "lat", "lat_n", "hold", "hold_n", "fast")
+READOUT = ("sel", "park")
+NAMES = PHASES + READOUT
 COMPLEMENTS = {"az_n": "az", "lat_n": "lat", "hold_n": "hold"}
-IDLE = {"bias": 0, "fol": 0, "az": 0, "rst": 0, "thr": 0, "lat": 1, "hold": 1}
+IDLE = {"bias": 0, "fol": 0, "az": 0, "rst": 0, "thr": 0, "lat": 1, "hold": 1, "sel": 0, "park": 0}
 MODES = ("fast", "slow")
 READS = ("t_read1", "t_read2", "t_read3")
 EDGE_NS = 1.0
 SUFFIX = "_q"
 LAST_SLOT = 15
 SLOTS = 16
+# the readout runs at 4 MHz in both modes: 24 pixels and the park clock
+READOUT_CLOCK_NS = 250.0
+PIXELS = 24
+T_READOUT_NS = (PIXELS + 1) * READOUT_CLOCK_NS
 TOLERANCE = 1e-6
 
 
@@ -28,6 +34,7 @@ class Read:
     before: dict
     edges: list = field(default_factory=list)
     t_half: float = 0.0
+    readout: list = field(default_factory=list)
 
 
 @dataclass
@@ -128,6 +135,11 @@ def parse_log(text, source="edge log"):
     return log
 
 
+def on_grid(value, step):
+    count = value / step
+    return abs(count - round(count)) <= TOLERANCE
+
+
 def check_read(read, source):
     where = f"{source}, {read.mode} read"
     if not read.edges:
@@ -154,13 +166,31 @@ def check_read(read, source):
     if not rises or rises[0] <= 0:
         raise PhaseError(f"{where}: no az rise after the start edge to set the half-slot")
     read.t_half = rises[0]
-    for offset, name, level in read.edges:
-        slot = offset / read.t_half
-        if abs(slot - round(slot)) > TOLERANCE or round(slot) > LAST_SLOT:
+    t_window = SLOTS * read.t_half
+
+    # Split the read from its readout
+    phase_edges = [edge for edge in read.edges if edge[0] < t_window - TOLERANCE]
+    read.readout = [(offset - t_window, name, level) for offset, name, level in read.edges
+                    if offset >= t_window - TOLERANCE]
+    for offset, name, level in phase_edges:
+        if not on_grid(offset, read.t_half) or round(offset / read.t_half) > LAST_SLOT:
             raise PhaseError(f"{where}: {name} edge at {offset:g} ns is not on a half-slot "
                              f"of {read.t_half:g} ns")
-    if round(read.edges[-1][0] / read.t_half) != LAST_SLOT:
-        raise PhaseError(f"{where}: last edge is not in half-slot {LAST_SLOT}")
+        if name == "sel":
+            raise PhaseError(f"{where}: sel moves at {offset:g} ns, inside the read")
+    if not phase_edges or round(phase_edges[-1][0] / read.t_half) != LAST_SLOT:
+        raise PhaseError(f"{where}: last edge of the read is not in half-slot {LAST_SLOT}")
+
+    # Check the readout
+    for offset, name, level in read.readout:
+        if name not in READOUT:
+            raise PhaseError(f"{where}: {name} moves in the readout, {offset:g} ns after the read")
+        if not on_grid(offset, READOUT_CLOCK_NS / 2) or offset > T_READOUT_NS + TOLERANCE:
+            raise PhaseError(f"{where}: {name} edge {offset:g} ns after the read is not on a "
+                             f"half readout clock within {T_READOUT_NS:g} ns")
+    for name in READOUT:
+        if not any(edge[1] == name and edge[2] == 1 for edge in read.readout):
+            raise PhaseError(f"{where}: no {name} pulse in the readout")
 
 
 def format_ns(value):
@@ -169,7 +199,14 @@ def format_ns(value):
 
 def slots(read):
     """The read's edges in half-slots, less the fast line, which differs between the modes."""
-    return [(round(offset / read.t_half), name, level) for offset, name, level in read.edges if name != "fast"]
+    t_window = SLOTS * read.t_half
+    return [(round(offset / read.t_half), name, level) for offset, name, level in read.edges
+            if name != "fast" and offset < t_window - TOLERANCE]
+
+
+def readout(read):
+    """The readout's edges in ns after the read, the same in both modes."""
+    return [(round(offset, 3), name, level) for offset, name, level in read.readout]
 
 
 def edge_time(read_name, slot, delay=""):
@@ -178,31 +215,47 @@ def edge_time(read_name, slot, delay=""):
     return f"{{{read_name}+{slot}*t_half{delay}}}"
 
 
+def readout_time(read_name, offset, delay=""):
+    if offset == 0:
+        return f"{{{read_name}+t_window{delay}}}"
+    return f"{{{read_name}+t_window+{format_ns(offset)}{delay}}}"
+
+
 def render(log):
     """One file for both modes: the deck's fast parameter picks the half-slot and the fast line."""
     fast, slow = (log.reads[mode] for mode in MODES)
     if slots(fast) != slots(slow):
         raise PhaseError("the fast and slow reads differ in more than the half-slot and the fast line")
+    if readout(fast) != readout(slow):
+        raise PhaseError("the fast and slow readouts differ")
     levels = dict(log.reset)
     points = {name: [("0", "{vdd}" if levels[name] else "0")] for name in NAMES}
+    delay = f"+{format_ns(EDGE_NS)}"
 
-    # Place three reads
+    # Place three reads, each with its readout
     for read_name in READS:
-        for slot, name, level in slots(fast) + [(0, "fast", 1)]:
+        events = [(edge_time(read_name, slot), edge_time(read_name, slot, delay), name, level)
+                  for slot, name, level in slots(fast) + [(0, "fast", 1)]]
+        events += [(readout_time(read_name, offset), readout_time(read_name, offset, delay), name, level)
+                   for offset, name, level in readout(fast)]
+        for time, settled, name, level in events:
             if levels[name] == level:
                 continue
             high = "{vdd*fast}" if name == "fast" else "{vdd}"
-            points[name].append((edge_time(read_name, slot), high if levels[name] else "0"))
-            points[name].append((edge_time(read_name, slot, f"+{format_ns(EDGE_NS)}"), high if level else "0"))
+            points[name].append((time, high if levels[name] else "0"))
+            points[name].append((settled, high if level else "0"))
             levels[name] = level
 
     lines = [
         "* Sequencer phases of both modes",
         "* Generated by tools/phases.py from the sequencer edge log. Each source drives the",
-        "* row driver input NAME_q, as the sequencer's bridges do. The deck sets vdd, fast",
-        "* and t_read1 to t_read3, with t_read1 above zero and reads t_window apart.",
+        "* row driver input NAME_q, as the sequencer's bridges do, and sel_q and park_q are",
+        "* pixel 0's select and the column end's park over each read's readout. The deck",
+        "* sets vdd, fast and t_read1 to t_read3, with t_read1 above zero and reads at least",
+        "* t_window+t_readout apart.",
         f".param t_half={{fast == 1 ? {format_ns(fast.t_half)} : {format_ns(slow.t_half)}}}",
         f".param t_window={{{SLOTS}*t_half}}",
+        f".param t_readout={format_ns(T_READOUT_NS)}",
     ]
     for name in NAMES:
         pwl = " ".join(f"{time} {level}" for time, level in points[name])
