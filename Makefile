@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := fe_input fe_disc fe_bias fe_outbuf fe_readout fe_colend
+LEAVES := fe_input fe_disc fe_bias fe_readout fe_colend
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/frontend.toml
 CONFIGS := signoff/frontend.toml signoff/fe_core.toml

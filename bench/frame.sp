@@ -16,8 +16,8 @@
 .param t_reads={read_clocks*250n}
 .param t_windows={clocks*250n}
 .param t_charge={t_window1+t_windows+300n}
-.param t_decided={t_window2+t_windows+300n}
-.tran 2n {t_decided+100n} 0 200n
+.param t_period_end={t_window2+frame_us*1u}
+.tran 2n {t_period_end} 0 200n
 
 * matrix control: reset, frame_start around each window, speed, gated clock
 vreset rst_n_source 0 pwl(0 0 200n 0 201n {vdd})
@@ -44,10 +44,12 @@ bapart apart 0 v=abs(v(xdut.out)-v(xdut.disc_in))
 .meas tran t_apart when v(apart)={0.9*vdd} rise=1 td={t_window2+t_reads*8.5/16}
 .meas tran latch_pct param='100*(t_apart-t_lat)/(t_thr-t_lat)'
 
-* power of vdd, vref1 and vref2 over one frame period from the first window
-.meas tran charge_vdd integ i(vsupply) from={t_window1} to={t_window2}
-.meas tran charge_ref1 integ i(vref1) from={t_window1} to={t_window2}
-.meas tran charge_ref2 integ i(vref2) from={t_window1} to={t_window2}
+* power of vdd, vref1 and vref2 over one frame period from the second window
+* The set-up read after reset decides on the levels left by power-up and may read
+* a hit, which would charge col, so the period of the read that decides is taken.
+.meas tran charge_vdd integ i(vsupply) from={t_window2} to={t_period_end}
+.meas tran charge_ref1 integ i(vref1) from={t_window2} to={t_period_end}
+.meas tran charge_ref2 integ i(vref2) from={t_window2} to={t_period_end}
 .meas tran pixel_nw param='-(vdd*charge_vdd+vref1_level*charge_ref1+(vref1_level+dvref)*charge_ref2)/(frame_us*1u)*1e9'
 
 * idle supply current and droop of in, between the reads
