@@ -263,5 +263,5 @@ C {devices/lab_wire.sym} 600 -80 0 0 {name=w4 sig_type=std_logic lab=drive_p}
 C {devices/lab_wire.sym} 600 80 0 0 {name=w5 sig_type=std_logic lab=drive_n}
 T {1.68/0.84 stacks: 5.3x the keeper
 at ss_cold from the far end} 640 -200 0 0 0.2 0.2 {}
-T {enables on the col side: an idle
-driver loads col with one junction} 640 60 0 0 0.2 0.2 {}
+T {enables on the col side: an idle driver
+loads col with the enables' drains only} 640 60 0 0 0.2 0.2 {}
