@@ -36,8 +36,8 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
 # floorplan
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 5.52 5.44 74.52 74.32
+export DIE_AREA = 0 0 200 200
+export CORE_AREA = 5.52 5.44 194.12 193.12
 export PLACE_DENSITY = 0.45
 
 export NUM_CORES = 2

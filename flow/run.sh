@@ -51,12 +51,17 @@ if ! orfs finish > flow.log 2>&1; then
 fi
 
 # The flow's deck asks for 4 threads and leaves the front-end rules out, so
-# run a copy on one thread with them in.
+# run a copy on one thread with them in. The copy also drops deep mode and
+# keeps the deck's single 1000 um tile, which covers the whole die: in deep
+# mode the 5.7 um width check of licon.12 alone took 21 minutes on this
+# design, and the whole deck takes under a minute flat.
 echo "flow: KLayout DRC of the final GDS, front and back end"
-sed -e 's/^threads([0-9]\+)$/threads(1)/' -e 's/^FEOL\( *\)= false/FEOL\1= true/' \
+sed -e 's/^threads([0-9]\+)$/threads(1)/' -e 's/^FEOL\( *\)= false/FEOL\1= true/' -e '/^deep$/d' \
   "$flow_home/platforms/sky130hd/drc/sky130hd.lydrc" > drc.lydrc
 grep -q '^threads(1)$' drc.lydrc || fail "no thread setting in the flow's DRC deck"
 grep -q '^FEOL *= true' drc.lydrc || fail "no front-end switch in the flow's DRC deck"
+grep -q '^tiles(1000.um)$' drc.lydrc || fail "no 1000 um tile in the flow's DRC deck"
+! grep -q '^deep$' drc.lydrc || fail "deep mode left in the DRC deck"
 orfs KLAYOUT_DRC_FILE="$run/drc.lydrc" drc > drc.log 2>&1 || fail "KLayout DRC failed"
 
 echo "flow: placement and antenna check of the final database"
