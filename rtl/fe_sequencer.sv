@@ -306,6 +306,7 @@ module fe_sequencer #(
       token_rise <= (token_rise << 1) | PIXELS'(finishing);
   end
 
+  // Copy the token on the falling edge
   // token_fall has no reset, because clearing it together with token_rise
   // could pulse sel under reset. token_rise masks it until the first clock.
   always_ff @(negedge clk)
@@ -315,15 +316,16 @@ module fe_sequencer #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       pixel <= '0;
-    else if (finishing && !start)
+    else if (finishing)
       pixel <= '0;
     else if (|token_rise)
       pixel <= pixel + 1'b1;
   end
 
   // Sample the column on the falling edge
-  // dout_valid falls at once with frame_start, so a bit sampled just before a
-  // window was cut short is never taken.
+  // dout_valid is this flop gated by live, so it falls at once with
+  // frame_start and a bit sampled just before a window was cut short is never
+  // taken.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n)
       sampled <= 1'b0;
@@ -368,6 +370,7 @@ module fe_sequencer #(
       park_hold <= park_hold & ~column_mask(pointer);
   end
 
+  // Track a column line not yet parked
   // A readout cut short leaves col at the last bit driven onto it. The column
   // is parked from the fall of frame_start to its next rise, so col is low at
   // its next thr release like after a full readout.
