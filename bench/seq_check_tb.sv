@@ -595,6 +595,7 @@ module seq_check_tb;
   int park_column = -1;
   realtime park_rise_time;
   realtime park_width = 0;
+  realtime park_extra = 0;
   realtime last_sample_time = -1.0;
 
   for (genvar column = 0; column < COLUMNS; column++) begin : pulses
@@ -643,6 +644,7 @@ module seq_check_tb;
     park_rises = 0;
     park_column = -1;
     park_width = 0;
+    park_extra = 0;
     last_sample_time = -1.0;
   endtask
 
@@ -728,8 +730,10 @@ module seq_check_tb;
                      wanted_valid));
     if (park_rises != 1 || park_column != window_column)
       fail($sformatf("%s: %0d park pulses, last on column %0d", where, park_rises, park_column));
-    else if (park_width < CLOCK_PERIOD / 2 - 0.001 || park_width > CLOCK_PERIOD / 2 + 0.001)
-      fail($sformatf("%s: park high for %0.3f ns, expected half a clock", where, park_width));
+    else if (park_width < CLOCK_PERIOD / 2 + park_extra - 0.001
+             || park_width > CLOCK_PERIOD / 2 + park_extra + 0.001)
+      fail($sformatf("%s: park high for %0.3f ns, expected %0.3f ns", where, park_width,
+                     CLOCK_PERIOD / 2 + park_extra));
     else if (park_rise_time != last_sample_time)
       fail($sformatf("%s: park rose at %0.3f ns, the last bit was sampled at %0.3f ns", where,
                      park_rise_time, last_sample_time));
@@ -1078,12 +1082,15 @@ module seq_check_tb;
     expect_level(sel[window_column * PIXELS + pixel], !second_half, "sel with the clock paused");
     clock_edges(read_edges(fast_read) - edges_to_pixel(fast_read, pixel) - second_half);
     close_window();
+    // a pause after the last bit holds park on for its length
+    if (pixel == PIXELS - 1 && second_half)
+      park_extra = 8 * CLOCK_PERIOD;
     expect_read(fast_read, 1'b1, "resumed readout");
   endtask
 
+  // Readout clocks of the reset, cut and pause cases, 24 being the park clock
   int reset_pixels [4] = '{0, 11, 23, 24};
   int cut_pixels [4] = '{0, 1, 12, 23};
-  int pause_pixels [4] = '{0, 1, 12, 22};
 
   initial begin
     #(CLOCK_PERIOD);
@@ -1125,8 +1132,8 @@ module seq_check_tb;
       foreach (cut_pixels[index]) begin
         readout_cut(mode, cut_pixels[index], 1'b0);
         readout_cut(mode, cut_pixels[index], 1'b1);
-        readout_pause(mode, pause_pixels[index], 1'b0);
-        readout_pause(mode, pause_pixels[index], 1'b1);
+        readout_pause(mode, cut_pixels[index], 1'b0);
+        readout_pause(mode, cut_pixels[index], 1'b1);
       end
     end
 
