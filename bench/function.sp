@@ -36,7 +36,7 @@ isensor_10 in 0 pulse(0 {10f/2n} {t_first+4*t_frame+slow_window+400n} 0.2n 0.2n 
 
 .control
 set num_threads=1
-save v(dout) v(dout_valid) v(in)
+save v(dout) v(dout_valid) v(valid) v(in)
 
 * build the gated clock, one window each frame
 let clocks = 7*33 + 6*57
@@ -72,6 +72,8 @@ tran 2n $&t_stop 0 200n
 * read each pixel bit as the sequencer takes it off col, against its frame's charge
 * Frames alternate between a charge of 0.4 fC or more and none. The bit is taken
 * at the end of the readout's first half clock and read while dout_valid marks it.
+* Every read after the set-up read follows a whole read, so a bit flagged not
+* valid is counted as wrong.
 let errors = 0
 let read = 1
 while read <= 12
@@ -82,9 +84,11 @@ while read <= 12
   let t_bit = t_first + read*t_frame + read_clocks*250e-9 + 200e-9
   let bit = -1
   let strobe = -1
+  let flag = -1
   meas tran bit find v(dout) at=$&t_bit
   meas tran strobe find v(dout_valid) at=$&t_bit
-  if bit < 0 or strobe < 0
+  meas tran flag find v(valid) at=$&t_bit
+  if bit < 0 or strobe < 0 or flag < 0
     echo "read $&read: no bit measured"
     quit 1
   end
@@ -101,6 +105,11 @@ while read <= 12
   if decided <> expected
     let errors = errors + 1
     echo "read $&read: bit $&decided, expected $&expected"
+  else
+    if flag < $&half_vdd
+      let errors = errors + 1
+      echo "read $&read: bit flagged not valid"
+    end
   end
   let read = read + 1
 end

@@ -13,8 +13,8 @@
 .param t_read2={t_read1+frame_us*1u}
 .param t_read3={t_read2+frame_us*1u}
 .include ../build/phases/phases.inc
-.param t_prior={t_read1+t_window+200n}
-.param t_charge={t_read2+t_window+200n}
+.param t_prior={t_read1+t_window+t_readout+200n}
+.param t_charge={t_read2+t_window+t_readout+200n}
 .param t_decide={t_read3}
 
 * sensor: two 2 ns pulses of collected charge

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from model import decks, frontend, measure  # noqa: E402
 
 LEVELS = ROOT / "bench" / "levels.inc"
-SHORT_FRAME_US = 10
+SHORT_FRAME_US = 20
 SHIFT_LOW_MV = -70.0
 SHIFT_HIGH_MV = 0.0
 HALVINGS = 8

@@ -19,7 +19,7 @@ vreset reset_level 0 {vref1_level}
 vthreshold threshold_level 0 {vref1_level+dvref+threshold_shift_mv*1m}
 
 * signal charge after the set-up read, as in the threshold search
-.param t_charge={t_read1+t_window+200n}
+.param t_charge={t_read1+t_window+t_readout+200n}
 isensor in 0 pulse(0 {charge_fc*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
 
 * the bit on col_bit where the sequencer samples it, at the end of the readout's

@@ -13,7 +13,7 @@
 .param t_read2={t_read1+frame_us*1u}
 .param t_read3=1
 .include ../build/phases/phases.inc
-.param t_charge={t_read1+t_window+200n}
+.param t_charge={t_read1+t_window+t_readout+200n}
 .param t_decide={t_read2}
 
 * sensor: a 2 ns pulse of collected charge

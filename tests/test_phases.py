@@ -92,6 +92,11 @@ def test_sources_drive_the_row_lines():
     phase_lines = [line for line in lines if line[0] in phases.PHASES]
     assert sorted(phase_lines) == sorted((name, f"{name}_q", name) for name in phases.PHASES)
 
+    # sel_q drives the pixel's sel line and park_q the column end's park driver
+    readout = (ROOT / "bench/column_end.inc").read_text()
+    assert re.search(r"^xline_sel sel_q sel vdig row_line$", readout, re.MULTILINE)
+    assert re.search(r"^xpark_driver park_q 0 0 vdig vdig park ", readout, re.MULTILINE)
+
 
 def test_read_order_does_not_matter():
     lines = edge_log().splitlines()
