@@ -137,25 +137,84 @@ CI (`.ci/run`) installs pytest, checks that the tools are on the machine, runs `
 | lat, lat_n | digital input | vdd | inverter 2 enabled |
 | hold, hold_n | digital input | vdd | headers bypassed and the bit held, high between reads |
 | fast | digital input | vdd | four times the bias current, registered by the sequencer |
-| hit | digital output | vdd | 1 for a hit, valid while hold is high |
+| sel | digital input | vdd | the pixel drives its bit onto col, raised by the sequencer only while hold is high |
+| col | tri-state output | vdd | the column's shared readout line, high for a hit, driven only while sel is high |
 
-fe_sequencer, one per matrix, drives the phase lines above from its own inputs and flags each bit with valid.
+## Ports of fe_sequencer
+
+fe_sequencer is one per sector of the matrix. It reads one column of pixels in each window, all of that column's pixels at once on shared phase lines, and then shifts the column's bits out one pixel per clock on the column's shared readout line. It has two parameters.
+
+| parameter | default | function |
+|---|---|---|
+| COLUMNS | 6 | columns served, read in turn |
+| PIXELS | 24 | pixels of a column, pixel 0 nearest the column end |
+
+PIXEL_BITS and COLUMN_BITS are $clog2 of PIXELS and COLUMNS, at least 1 (5 and 3 by default).
 
 | port | direction | function |
 |---|---|---|
-| clk | input | 4 MHz, running only inside the read window, which must hold at least 8 clocks (fast) or 32 clocks (slow) |
-| rst_n | input | asynchronous reset, active low. It forces idle with thr high, which parks in at vref2, clears valid and fast, and drops a pending read. Every output is 0 or 1 from the first assertion of rst_n on, even while clk, frame_start and speed are still unknown, and those three must be defined before rst_n is released. |
-| frame_start | input | high around each read window. It must rise at least one clock period before the window's first clock and fall after its last one. Each rise starts a fresh read at half-slot 0 on the next rising clock edge, even over a read that lost its clock, and half-slot 0 puts every phase in its read-start state. A read moves only while frame_start stays high. When frame_start falls, bias and fol fall at once without a clock, and a read short of half-slot 15 stops where it is with its other phases held until the next read or reset. |
-| speed | input | high for a fast read, registered on the edge that starts the read. It sets the read length and drives fast. |
-| valid | output | high while hit holds a bit that can be used. It rises with hold at half-slot 11 of a read whose previous read ran through its thr pulse (half-slots 13 and 14, which return in to vref2), and falls at the start of every read and under reset. |
+| clk | input | 4 MHz, running only inside the read window. A window must hold at least 33 clocks (fast) or 57 clocks (slow). |
+| rst_n | input | asynchronous reset, active low. It forces every column idle with thr high and park high, sets the pointer so that the next window reads column 0, clears every column's primed bit, valid, fast, dout_valid and sel, and drops a pending read. Every output is 0 or 1 from the first assertion of rst_n on, even while clk, frame_start, speed and col_bit are still unknown. clk, frame_start and speed must be defined before rst_n is released, and col_bit before the first bit is sampled. |
+| frame_start | input | high around each window. It must rise at least one clock period before the window's first clock and fall after its last one. Each rise moves the pointer to the next column, and the next rising clock edge starts a fresh read of that column at half-slot 0. |
+| speed | input | high for a fast read, registered on the edge that starts the read. It sets the read length and drives fast of the column being read. |
+| col_bit[c] | input | column c's bit from its column end (fe_colend), 1 for a hit, sampled on the falling edge that ends each pixel's clock |
+| bias[c], fol[c], az[c], az_n[c], rst[c], thr[c], lat[c], lat_n[c], hold[c], hold_n[c] | output | column c's phase lines, as the ports of fe_pixel of the same names |
+| fast[c] | output | high while column c is the column being read and its read is fast |
+| sel[c*PIXELS+i] | output | select of pixel i of column c, high while that pixel drives col |
+| park[c] | output | pulls column c's line low at the column end |
+| dout | output | the bit sampled from col_bit, 1 for a hit |
+| dout_valid | output | high while dout holds a bit that has not been taken |
+| dout_pixel | output | pixel of the bit on dout |
+| dout_column | output | column of the bit on dout |
+| valid | output | high when the bits of the column being read can be used. It rises with hold at half-slot 11 of a read whose column's previous read ran through its thr pulse (half-slots 13 and 14), and falls at the start of every read and under reset. |
 
-The first read after reset is a set-up read whose bit is not valid, and so is the read after one that stopped before half-slot 14. Extra clocks never start a second read, and a window that gets no clock at all leaves its read pending for the next window's first rising edge. A frame_start held high over a second window has no rise, so that window makes no read. hit then keeps the last read's bit and valid keeps its level, so the matrix would take the same bit twice, and it must lower frame_start between windows. A read that loses its clock under a held frame_start keeps bias and fol on and resumes with the next clocks. Reset is the one case in which the non-overlap pairs switch together (rst and az fall as thr and lat rise), because it needs no clock. bias is off at that instant and the bit is not valid afterwards.
+### Windows and the readout
 
-The reset test (`make seq-check`) powers up one sequencer in each mode with every input unknown, asserts rst_n, and runs the set-up read and one more read. It checks every output every 5 ns and after every change, from the first assertion of rst_n to the end, and counts each output found unknown (x or z) at a check.
+Each window reads one column and then reads it out, in the same window.
+
+| part | fast | slow |
+|---|---|---|
+| read, 16 half-slots | clocks 0 to 7 | clocks 0 to 31 |
+| readout of pixel k (k = 0 to 23) | clock 8 + k | clock 32 + k |
+| park clock | clock 32 | clock 56 |
+| clocks in a window | 33 | 57 |
+
+Clock 0 is the one whose rising edge starts the read. The readout runs at 4 MHz in both modes. sel of pixel k of the column being read is high from the rising edge to the falling edge of readout clock k. col_bit of that column is sampled on that falling edge, and dout, dout_pixel = k and dout_column change on the same edge, with dout_valid high. You take the bit on the next rising clk edge while dout_valid is high. dout_valid stays high through the readout and falls on the falling edge of the park clock, so a window with all its clocks gives exactly 24 bits, in pixel order. valid is steady through the readout and applies to every bit of it.
+
+sel is raised only on a column whose read has passed half-slot 15 in the same window, while its hold is high, and never on two pixels at once: the next sel rises half a clock after the last one fell. park of the column being read rises on the falling edge that ends readout clock 23 and falls on the next rising edge, so col is low at every thr release and auto-zero whatever the bits were.
+
+### The column pointer
+
+Reset sets the pointer so that the first window after it reads column 0, and every rise of frame_start moves it on by one column (modulo COLUMNS), with or without clocks. The column of window n after reset (n = 1, 2, ...) is therefore (n - 1) modulo COLUMNS, and dout_column gives it again with every bit. A window that gets no clock moves the pointer and reads nothing: its column is skipped, keeps its held bits and its primed bit, and is next read COLUMNS windows later. A window with clocks always reads the column of its own rise, so the count of windows and the column of the data never part. To read one column twice in a row, you can pulse frame_start COLUMNS - 1 times without clocks between the two windows.
+
+### Columns not being read
+
+Only the column being read changes its lines. A column whose last read ran to half-slot 15 sits idle: hold and lat high, the complements low, and bias, fol, az, rst, thr, fast, sel and park low. Reset parks every column with thr and park high, and each stays parked until its own first read starts (thr falls at half-slot 0 of that read, and park on the same edge). A column whose read was cut short before half-slot 15 keeps its phase lines where they stopped, with bias, fol, fast and sel low, until its own next read or reset. Its lines do not move while other columns are read, because moving them to idle in one edge would raise lat as az or rst falls.
+
+### Primed bits and valid
+
+Each column keeps its own primed bit. Reset clears it, a read of that column that passes half-slot 14 sets it, and a read of that column cut short before then clears it. valid for a column's bits is its primed bit as it was before the read. The first pass over the columns after reset is therefore a set-up pass whose bits are not valid in any column, and a column cut short is not valid on its next read only, while the other columns stay valid.
+
+### Windows cut short and held
+
+When frame_start falls, bias and fol of the column being read fall at once without a clock, and so do sel and dout_valid. A read short of half-slot 15 stops where it is, as above. A window cut short inside the readout gives the bits taken before frame_start fell (a bit sampled on the last falling edge but not yet taken is dropped), no further bit goes out, and dout_pixel of the last bit taken tells you where it stopped. The column's read itself was complete, so its primed bit is set and its next read is valid, but its bits from that pixel on are lost. park of that column is high from the fall of frame_start to its next rise, so col is parked low, and if park was already high for the last pixel it falls on the next rising clock edge as usual. A window one clock short gives 23 bits, because bit 23 is sampled but no rising edge takes it.
+
+Extra clocks never start a second read or readout. A frame_start held high over a second window has no rise, so that window reads nothing and the pointer does not move, and you must lower frame_start between windows. A read or readout that loses its clock under a held frame_start keeps its lines (bias and fol on inside the read, sel on if the clock stopped high in a readout clock) and resumes with the next clocks. Reset is the one case in which the non-overlap pairs switch together (rst and az fall as thr and lat rise), because it needs no clock. bias is off at that instant and no bit is valid afterwards.
+
+### Building the matrix controller
+
+A controller needs only these rules:
+
+1. Assert rst_n, then release it with clk low, frame_start low and speed set.
+2. For each window, raise frame_start, wait at least one clock period, run 33 clocks (fast) or 57 clocks (slow), and lower frame_start after the last one. Count the windows since reset to know the column, or read dout_column.
+3. On each rising clk edge with dout_valid high, take dout as the bit of pixel dout_pixel of column dout_column, with valid as its flag.
+4. Discard the bits of the first pass after reset, which come with valid low.
+
+The reset test (`make seq-check`) powers up one sequencer in each mode with every input unknown (col_bit included), asserts rst_n, and runs a pass over the six columns and one more read, with col_bit driven from a changing pattern once it is defined. It checks all 227 outputs every 5 ns and after every change, from the first assertion of rst_n to the end, and counts each output found unknown (x or z) at a check.
 
 ## Read sequence
 
-A read is 16 half-slots of 125 ns (fast, both clock edges) or 500 ns (slow, two clocks each). The bias current is four times lower in slow mode, so both modes settle to the same fraction.
+A read is 16 half-slots of 125 ns (fast, both clock edges) or 500 ns (slow, two clocks each). The bias current is four times lower in slow mode, so both modes settle to the same fraction. The readout of the column follows in the same window, one pixel per clock at 4 MHz in both modes, so a window is 33 clocks (8.25 us) in fast mode and 57 clocks (14.25 us) in slow mode.
 
 | half-slot | 0 | 1 | 5 | 6 | 7 | 9 | 11 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|

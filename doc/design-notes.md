@@ -12,7 +12,7 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 
 **Droop of in.** With separate drains for the reset and threshold switches the droop of in over 200 us was 4.5 mV at ff_hot, just under the 4.6 mV bound. The two switches now share the drain on in, which halves its junction (1.8 mV).
 
-**Idle current of the output buffer.** The first output buffer used minimum-length devices, and at ff_hot their off-state leakage drew 21 nA from vdd between reads (68 nA in the other output state), against the 1 nA bound of the idle current row. Every device of fe_outbuf is now 0.35 um long, which brings the whole pixel to 0.08 nA at ff_hot (frame bench, schematic).
+**Idle current of the output buffer.** The first output buffer used minimum-length devices, and at ff_hot their off-state leakage drew 21 nA from vdd between reads (68 nA in the other output state), against the 1 nA bound of the idle current row. Every device of fe_outbuf was made 0.35 um long, which brought the whole pixel to 0.08 nA at ff_hot (frame bench, schematic), and fe_readout, which later replaced it, keeps that length.
 
 **Leaky PMOS devices in the inverters.** pfet_01v8_lvt at L=0.35 leaked 3.5 nA at tt and 266 nA at ff_hot in idle, so MP1 and MP2 are pfet_01v8.
 
@@ -27,6 +27,12 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 **Threshold below its floor after the core was split.** When the follower's sink units moved into fe_bias and the estimated 0.5 fF on fol_out went with fe_core's wire loads, the threshold at ff_hot in fast mode fell from 0.173 to 0.145 fC on the schematic, below the 0.15 fC limit (threshold bench, ideal drive). The extracted core now carries its real loads (1.76 fF on fol_out, 1.74 fF on disc_in, 0.50 fF on in), and dvref was chosen once more on it with the row drive (64.6 mV for 0.26 fC at tt), which puts ff_hot at 0.19 fC.
 
 **Charge sharing onto the floating disc_in.** Between az off and lat on, the node between inverter 2's enable and its input device sits at about 1.05 V and shares charge onto disc_in through MP2 as out moves. On the schematic this drifted disc_in by 0.81 mV at ss_cold in fast mode, over the 0.55 mV bound of the drift row (about 0.01 fC of threshold). Putting the enables next to disc_in cut the drift to 0.46 mV, but the lat edge then kicked disc_in directly and moved the balance charge by 0.05 to 0.085 fC, so that order was dropped. On the extracted core, whose disc_in carries 1.74 fF of wiring, the drift is 0.44 mV.
+
+**Keeper stronger than the far driver allows.** The first column keeper had both devices at 0.42/2. Its NMOS pushed back with 22.8 uA against the 46.6 uA of the far pixel's PMOS stack when the driver wrote a 1 over a held 0, a ratio of 2.0 at tt (readout bench, schematic, run while designing). The NMOS is four times stronger than the PMOS at the same size, so only its length was raised, to 8 um. The ratio is now 5.3 at ss_cold, 7.3 at tt and 9.9 at ff_hot, and writing a 0 over a held 1 has 19 to 27 (readout bench, schematic).
+
+**Minimum-length readout leaks.** With every device of fe_readout at L = 0.15, its own idle current at ff_hot was 21 nA with an empty bit held and 60 nA with a hit held (readout bench, schematic). At L = 0.35 it is 12.5 pA and 17.9 pA.
+
+**Idle current of a bit that changes while sel is low.** When the held bit goes from hit to empty, bit_n rises and couples through the driver PMOS's gate into the floating node between the two PMOS devices of the tri-state stack, which rises to about 2.15 V at tt with vdd at 1.8 V. It then leaks away through the drain junction over tens of microseconds. The readout's supply current was 180 pA 0.1 us after the change, 24 pA after 1.5 us, 8 pA after 4.5 us and 1.6 pA after 33 us, against 0.84 pA when settled (tt, schematic, a 40 us run while designing). The charge is about 0.7 fC per change, so the frame average is not affected, but an idle current taken soon after a read that turns a hit into an empty bit contains this tail. The readout bench takes the empty bit's idle current first, from the settled operating point, and then the hit bit's.
 
 ## Layout
 
@@ -54,6 +60,20 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 
 **A fresh read over a frozen one.** Half-slot 0 set only hold, lat, thr, bias and fol, so a read started over a frozen one kept its az or rst. Half-slot 0 now also clears az and rst. Normal reads do not change, because both are already low there.
 
+**Readout flops unknown after reset in Icarus.** The readout token and dout_valid first had their asynchronous clear on rst_n && frame_start, so that frame_start low would take sel and dout_valid down without a clock. In the self-checking bench frame_start is low from time zero, so that clear never had a falling edge when rst_n fell, and sel of the reset column and dout_valid stayed unknown until the first clock (130 failures at reset). Yosys's read_slang refuses a flop with two asynchronous loads, so rst_n and frame_start could not both clear it. The token and the sample flop now reset on rst_n alone. A gate flop, live, is cleared at once by frame_start low and follows the window two falling edges late, and sel and dout_valid are ANDed with it. The next read clears the token and sample flops on its first edges, before live rises again, so the gate never switches on the same edge as the flops it masks.
+
+**sel pulsed under reset.** sel is the rising-edge token AND NOT the falling-edge token. Reset cleared both at once, and for a pixel in the second half of its readout clock sel could go high for a delta while the two flops settled (sel[48] changed twice in one time step with rst_n just after readout clock 0 fell). The falling-edge token now has no reset, and the rising-edge token masks it until the first clock.
+
+**A column left mid-read.** With one phase register shared by all columns, a read cut short left its phases in the register, and the next read's start edge would either have moved that column's lines to idle in one edge (lat rising as rst or az fell, the pair switching that only reset may switch) or have carried the frozen phases onto the next column. Each column now keeps its own pair of rising-edge and falling-edge phase flops, written only while that column is read. A column cut short stays where it stopped (bias, fol and sel off) until its own next read or reset, and its bias and fol are ANDed with a window flop of its own.
+
+**A readout cut short left col at a bit.** A window cut short inside the readout left col at the last bit driven, held by the keeper, until the column's next thr release. park of that column is now high from the fall of frame_start to its next rise whenever its readout had started and had not yet parked.
+
+**Testbench too slow with 227 outputs.** The self-checking bench compared every output bit by bit at every edge and on every output change, and took 146 s. It now compares the whole vector first and scans changed outputs in groups of 16, and the sel checks skip columns whose sel lines stayed low, 20 to 30 s for the same 131,176 comparisons.
+
+**Column end in the testbench.** The bench's model of the column ends ran in the same time step as the change that woke it, so at reset and at a cut it saw park already high and sel not yet low and reported both high together. It now waits a settling step before it looks at sel and park.
+
+**A pause inside the read.** With the clock paused under a held frame_start before half-slot 15, bias stays on for the pause, so the resumed read's bias pulse is that much longer than 15 half-slots. The bench adds the pause to the expected width in that case.
+
 ## Flow
 
 **Clock tree over data gates.** With create_clock on the frame_start port, the clock spread through the four gates where the clk domain reads frame_start as data. The tree builder took them for clock sinks, inserted 259 delay buffers and detailed placement then failed. The frame_start clock now sits on the re-arm flop's clock pin, and the tree builder is given clk alone (CTS_ARGS -clk_nets clk), because it had also put a clkbuf_16 tree on the frame_start input net.
@@ -61,6 +81,10 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 **Delay cells as port buffers.** The flow's port buffering put clkdlybuf4s15_1 delay cells on every port. BUFFER_PORTS_ARGS now names sky130_fd_sc_hd__buf_4.
 
 **Tool files outside build.** KLayout and the GUI library created folders in the home directory and under /tmp. The flow script points KLAYOUT_HOME and XDG_RUNTIME_DIR into build/flow.
+
+**DRC of the grown sequencer in deep mode.** The flow's KLayout deck runs in deep (hierarchical) mode. On the six-column sequencer (200 x 200 um, 1218 cells from synthesis and 461 tap cells) its licon.12 rule, a 5.7 um width check over all diffusion next to gates, alone took 1249 s on one thread, against a few minutes for the whole flow before. The flow script's copy of the deck now drops `deep` and keeps the deck's own `tiles(1000.um)`, one tile over the whole die, and the whole deck with the front-end rules runs in 48 s with no marker over its 381 rule categories (routed GDS, run by hand). The deep run was stopped, so the two modes were not compared on this layout.
+
+**Die of the grown sequencer.** Synthesis gives 11,016 um2 of cells, 48% of it flip-flops (a rising and a falling phase register for each column, the readout token, the park and window flops), and the ports grow from 16 to 237, each with a buf_4. The die is 200 x 200 um, which starts at 31% utilisation and ends at 41% after the port buffers, the tree and the hold buffers.
 
 ## Model
 
@@ -117,3 +141,11 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 **Repeated time points.** wrdata at the default seven digits printed some time points twice, and ngspice also prints breakpoints twice. The decks that write tables set numdgt=10 or are read by a reader that keeps the later of two rows at one time and fails on a time that falls.
 
 **A layout figure with no corner.** signoff places the core's area at "the bounding box of fe_core" rather than at a corner, and the datasheet's mode parser failed on it. A value whose place does not start with a corner now counts as having no mode and is shown under tt only, as the results tables do.
+
+**A set-up read that charges col.** Once the pixel drove col, the power rows rose from 11.3 to 14.1 nW in fast mode at tt with no charge, although an empty pixel never switches col. The set-up read after reset decides on the levels left by power-up, read a hit in fast mode, and its readout charged about 0.19 pC of line from the pixel's supply inside the frame period that the bench integrated, which started at the set-up read. The frame bench now takes the power over the period that starts with the read that decides, which an empty frame repeats in steady state (10.5 nW fast and 4.87 nW slow at tt, extracted core).
+
+**Charge inside the readout, and reads that overlap their readout.** After the readout was added, the threshold, history and model decks still placed the sensor charge 200 ns after the read, inside the set-up read's readout, and the model's 10 us short frames started a slow read (8 us) before the previous one's readout (6.25 us) had ended. The charge now lands 200 ns after the readout, as in the frame bench, and the short frames are 20 us.
+
+**Keeper and leakage currents at the solver's resolution.** The keeper's current while it holds col against 23 idle drivers read 4 pA at ff_hot and 24 pA at tt, because col sits within vntol (1 uV) of its rail and the keeper's conductance turns that error into picoamperes. The readout bench prints col's distance from its rail while held (under 0.1 mV at every corner, inside reltol) instead, and takes the keeper's margin during a write, where its current is microamperes.
+
+**min() with more than two arguments.** ngspice's control-section min() takes two vectors, and a call with four failed with "no function as min with that arity" and left the figure empty. The readout bench nests two-argument calls.
