@@ -30,6 +30,9 @@ datasheet: views
 	@echo "datasheet: frame runs over frame_us = $(DATASHEET_FRAMES)"
 	@signoff sim $(CONFIG) frame --corner tt --at charge_fc=0 --at fast=0,1 --at frame_us=$(DATASHEET_FRAMES) \
 	  -j $(DATASHEET_JOBS) --out $(DATASHEET_DIR)/power > $(DATASHEET_DIR)/power.log 2>&1; echo "datasheet: frame runs exit $$?"
+	@echo "datasheet: frame runs with a 0.4 fC hit every frame"
+	@signoff sim $(CONFIG) frame --corner tt --at charge_fc=0.4 --at fast=0,1 --at frame_us=100,200 \
+	  -j $(DATASHEET_JOBS) --out $(DATASHEET_DIR)/power_hit > $(DATASHEET_DIR)/power_hit.log 2>&1; echo "datasheet: hit frame runs exit $$?"
 	@echo "datasheet: waveform runs"
 	@signoff sim $(DATASHEET_CONFIG) waves --corner tt --at fast=0,1 --at charge_fc=0,0.4 \
 	  -j $(DATASHEET_JOBS) --out $(DATASHEET_DIR)/waves > $(DATASHEET_DIR)/waves.log 2>&1; echo "datasheet: waveform runs exit $$?"
@@ -38,5 +41,6 @@ datasheet: views
 	$(DATASHEET_PYTHON) tools/datasheet.py build --config $(CONFIG) --values $(DATASHEET_VALUES) --run "$(DATASHEET_RUN)" \
 	  --core-config signoff/fe_core.toml --core-values $(DATASHEET_CORE_VALUES) --core-run "$(DATASHEET_RUN)" \
 	  $(DATASHEET_VIEWS) --power $(DATASHEET_DIR)/power/spec/values.csv --frames $(DATASHEET_FRAMES) \
+	  --hit-power $(DATASHEET_DIR)/power_hit/spec/values.csv \
 	  --waves $(DATASHEET_DIR)/waves --model $(DATASHEET_MODELS) \
 	  --doc doc/datasheet.md --plots doc

@@ -150,6 +150,11 @@ def test_power_points(tmp_path, config):
     power = datasheet.power_points(datasheet.read_rows(config), values, [100.0, 200.0])
     assert power == {(1, 100.0): 11.3, (0, 100.0): 10.4, (1, 200.0): 5.67, (0, 200.0): 5.19}
 
+    print("the runs with a hit every frame apart from the empty ones")
+    with pytest.raises(datasheet.DatasheetError, match="no power at fast 200 us with 0.4 fC"):
+        datasheet.power_points(datasheet.read_rows(config), values, [200.0], 0.4)
+    assert datasheet.power_points(datasheet.read_rows(config), values, [], 0.4) == {}
+
 
 def test_power_point_missing_fails(tmp_path, config):
     values = power_values(tmp_path, ["power_fast,tt charge_fc=0 fast=1 frame_us=100,11.3,nW,schematic"])
@@ -406,15 +411,18 @@ def test_modes_table(tmp_path, config):
     ]) + "\n")
     core_values = write(tmp_path, "core.csv", HEADER + "core_area,the bounding box of fe_core,65.3,um2,layout\n")
     power = {(1, 100.0): 11.3, (0, 100.0): 10.4, (1, 200.0): 5.67, (0, 200.0): 5.19}
+    hit_power = {(1, 100.0): 13.2, (0, 100.0): 12.4, (1, 200.0): 6.6, (0, 200.0): 6.2}
     waves = {(mode, 0.0): read_wave(mode) for mode in datasheet.MODES}
     runs = {name: f"{name} run" for name in ("signoff", "core", "power", "waves", "model")}
     arguments = (datasheet.read_rows(sigma, tmp_path), datasheet.read_values([values]), datasheet.read_rows(core),
-                 datasheet.read_values([core_values]), power, waves)
+                 datasheet.read_values([core_values]), power, hit_power, waves)
 
     models = datasheet.find_models([model_folder(tmp_path, corner) for corner in datasheet.CORNERS])
     lines = table_lines(datasheet.modes_table(*arguments, models, runs))
     assert lines["power at 10 kHz"][2:6] == ["11.3 nW", "10.4 nW", "extracted core", "power run"]
     assert lines["vbp leg current"][2:4] == ["100 nA", "100 nA"]
+    assert lines["power at 10 kHz, a hit every frame"][1:6] == ["tt, 0.4 fC", "13.2 nW", "12.4 nW", "extracted core",
+                                                              "power run"]
     text = datasheet.modes_table(*arguments, models, runs)
     assert "| latch time, share of the latch phase | tt | 40 % (200 ns) | 50 % (1000 ns) |" in text
     assert lines["threshold sigma"][2:4] == ["0.017 fC", "-"]

@@ -21,6 +21,7 @@ MODE_NAMES = {1: "fast", 0: "slow"}
 HALF_SLOT_NS = {1: 125.0, 0: 500.0}
 LATCH_HALF_SLOTS = 4
 COLUMN_PIXELS = 24
+HIT_CHARGE_FC = 0.4
 WAVE_COLUMNS = ("time", "v(in)", "v(xdut.xcore.fol_out)", "v(xdut.disc_in)", "v(xdut.out)", "v(col)",
                 "v(xdut.vbp)", "v(bias)", "v(fol)", "v(az)", "v(rst)", "v(thr)", "v(lat)", "v(hold)",
                 "supply", "leg", "follower", "inverter", "mode", "charge")
@@ -149,8 +150,8 @@ def electrical_table(rows, values, run, views=None):
 
 # Power against frame rate
 
-def power_points(rows, values, frames):
-    """{(mode, frame_us): nW} from the rows whose figure is frame.pixel_nw, every mode and frame present."""
+def power_points(rows, values, frames, charge=0.0):
+    """{(mode, frame_us): nW} at one charge from the rows whose figure is frame.pixel_nw, every mode and frame present."""
     names = [row["name"] for row in rows if row.get("figure") == "frame.pixel_nw"]
     if not names:
         raise DatasheetError("no row with the figure frame.pixel_nw")
@@ -158,7 +159,7 @@ def power_points(rows, values, frames):
     for name in names:
         for point in values.get(name, {}).get("points", []):
             parameters = parameters_of(point["where"])
-            if parameters.get("charge_fc", 0) != 0:
+            if parameters.get("charge_fc", 0) != charge:
                 continue
             key = (mode_of(point["where"]), parameters.get("frame_us"))
             if key in found and found[key] != point["value"]:
@@ -166,7 +167,7 @@ def power_points(rows, values, frames):
             found[key] = point["value"]
     missing = [f"{MODE_NAMES[mode]} {frame:g} us" for mode in MODES for frame in frames if (mode, frame) not in found]
     if missing:
-        raise DatasheetError(f"no power at {', '.join(missing)}")
+        raise DatasheetError(f"no power at {', '.join(missing)} with {charge:g} fC")
     for key, value in found.items():
         if not value > 0:
             raise DatasheetError(f"power {value:g} nW at {key} is not positive")
@@ -328,7 +329,7 @@ def by_mode(entry, corner, row):
     return {mode: results.worst(row, found[mode]) for mode in MODES if mode in found}
 
 
-def modes_table(rows, values, core_rows, core_values, power, waves, models, runs):
+def modes_table(rows, values, core_rows, core_values, power, hit_power, waves, models, runs):
     """Both modes side by side, each line with its view and run."""
     rows = {row["name"]: row for row in rows}
     core_rows = {row["name"]: row for row in core_rows}
@@ -344,7 +345,9 @@ def modes_table(rows, values, core_rows, core_values, power, waves, models, runs
         return table[name]
 
     # read and bias
-    add("read window", "8 or 32 clocks of 4 MHz", {1: "2 us", 0: "8 us"}, "sequencer RTL", "design value")
+    add("read", "8 or 32 clocks of 4 MHz", {1: "2 us", 0: "8 us"}, "sequencer RTL", "design value")
+    add("window with the readout", "33 or 57 clocks of 4 MHz", {1: "8.25 us", 0: "14.25 us"}, "sequencer RTL",
+        "design value")
     cases = {mode: read_case(waves[(mode, 0.0)]) for mode in MODES}
     add("bias on per read", "tt", {mode: f"{cases[mode]['bias_on_ns'] / 1000:.3g} us" for mode in MODES},
         "extracted core", runs["waves"])
@@ -356,6 +359,9 @@ def modes_table(rows, values, core_rows, core_values, power, waves, models, runs
     for frame, rate in ((100.0, "10 kHz"), (200.0, "5 kHz")):
         add(f"power at {rate}", "tt, no hit", {mode: f"{power[(mode, frame)]:.3g} nW" for mode in MODES},
             "extracted core", runs["power"])
+    for frame, rate in ((100.0, "10 kHz"), (200.0, "5 kHz")):
+        add(f"power at {rate}, a hit every frame", f"tt, {HIT_CHARGE_FC:g} fC",
+            {mode: f"{hit_power[(mode, frame)]:.3g} nW" for mode in MODES}, "extracted core", runs["power"])
 
     # threshold and latch from the sign-off run
     threshold = need("threshold", rows)
@@ -500,6 +506,8 @@ def main(argv=None):
     command.add_argument("--core-run", default="signoff run")
     command.add_argument("--view", action="append", default=[], metavar="BENCH=WORDS")
     command.add_argument("--power", required=True, help="values.csv of the frame runs over frame_us")
+    command.add_argument("--hit-power", required=True,
+                         help="values.csv of the frame runs with a 0.4 fC hit, frame_us of 100 and 200")
     command.add_argument("--frames", required=True, type=frames_list, help="frame_us of those runs, with commas")
     command.add_argument("--waves", required=True, help="--out folder of the waves runs")
     command.add_argument("--model", nargs="+", required=True,
@@ -535,6 +543,7 @@ def build(arguments):
     core_values = read_values([arguments.core_values])
     print("datasheet: reading the power runs")
     power = power_points(rows, read_values([arguments.power]), arguments.frames)
+    hit_power = power_points(rows, read_values([arguments.hit_power]), [100.0, 200.0], HIT_CHARGE_FC)
     print("datasheet: reading the waveforms")
     waves = find_waves(arguments.waves)
     for mode in MODES:
@@ -552,7 +561,7 @@ def build(arguments):
         text = document.read_text()
     except OSError as error:
         raise DatasheetError(str(error)) from None
-    text = replace_generated(text, "modes", modes_table(rows, values, core_rows, core_values, power, waves, models, runs))
+    text = replace_generated(text, "modes", modes_table(rows, values, core_rows, core_values, power, hit_power, waves, models, runs))
     text = replace_generated(text, "electrical", "\n".join([
         electrical_table(rows, values, arguments.run, views), "The drawn core's own configuration:", "",
         electrical_table(core_rows, core_values, arguments.core_run, views)]))
