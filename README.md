@@ -245,13 +245,13 @@ Qthr = C_in (dvref + d_thr - d_rst + v_round_trip + v_droop - v_comparator)
 
 At the auto-zero, in sits at vref2 plus the threshold switch's release step d_thr, plus the follower's round trip v_round_trip (in's shift as the follower turns off after one read and on in the next, with out and disc_in moving from the rails to the auto-zero level), plus the droop. After the reset it sits at vref1 plus the reset switch's release step d_rst. The comparator, the auto-zeroed inverter with its latch, flips when in has risen by its offset v_comparator between the two. Part of that offset is the auto-zero release step on disc_in referred to in through the gain from in to disc_in, and the rest comes from the reset pulse, during which out goes low and inverter 2's inner node shares its charge with disc_in, and from the kick of inverter 2 when lat rises.
 
-The model bench (`bench/model_bench.py`, a command bench of `signoff/frontend.toml`) takes each term from block runs of the extracted fe_core with fe_bias and fe_outbuf on the row drive (`bench/core.inc`, with the core's reset and threshold levels on their own sources), at the corner that signoff gives:
+The model bench (`bench/model_bench.py`, a command bench of `signoff/frontend.toml`) takes each term from block runs of the extracted fe_core with fe_bias and fe_readout on the row drive, the readout line and the column end (`bench/core.inc`, with the core's reset and threshold levels on their own sources and reference lines), at the corner that signoff gives:
 
 | term | block run |
 |---|---|
-| C_in | two 10 us frames of `bench/model_frame.sp`, empty and with 0.26 fC injected as the threshold search injects it |
-| d_thr, v_round_trip, v_droop | empty frames of 200 and 10 us; the droop is the difference between them |
-| v_comparator, d_rst | eight halvings of the threshold switch's level in 10 us frames, which place in at the auto-zero as a charge would, to the level where the latched bit flips (0.27 mV) |
+| C_in | two 20 us frames of `bench/model_frame.sp`, empty and with 0.26 fC injected as the threshold search injects it |
+| d_thr, v_round_trip, v_droop | empty frames of 200 and 20 us; the droop is the difference between them |
+| v_comparator, d_rst | eight halvings of the threshold switch's level in 20 us frames, which place in at the auto-zero as a charge would, to the level where the latched bit flips (0.27 mV) |
 | gain from in to disc_in | .ac at 1 MHz of `bench/model_noise.sp` with out held by a 1 uF load |
 | noise | .noise of the auto-zero and decision configurations of `bench/model_noise.sp`, and kT/C of both resets |
 | sigma | eight fixed mismatch seeds, each a frame and two frames either side of the flip |
@@ -271,7 +271,7 @@ The same bench then runs the threshold search of `bench/threshold.sp` on the pix
 
 The model agrees with the transistors to 0.0003 fC or better at each corner, against the specification's 0.03 fC, and C_in is 6.8 fF at every corner. The offset of the reset pulse and the latch is what moves the threshold between corners, so it is the term to shrink where the spread over corners and the mismatch together put a few percent of the pixels outside the window at ff_hot and ss_cold (see the mismatch record above).
 
-The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. At tt in fast mode it is 79 e- rms: 47 e- of kT/C from the two resets of in (6.83 fF), 54 e- from the auto-zero sample (0.72 mV on disc_in above 1 MHz in the .noise of the auto-zero configuration, referred to in through the gain of 0.57), and 34 e- from the .noise of the follower and inverter in the decision configuration, weighted by the double sampling of the auto-zero 500 ns before the latch. The stretch row's 60 e- is missed. The two resets alone take 47 e-, which leaves 37 e- for the rest, less than the auto-zero sample by itself. That term falls with more gain from in to disc_in, either a larger MIM against disc_in's 1.7 fF of parasitics or a follower in an isolated p-well with its body on its source (gain near 0.95 instead of 0.85), and the reset term only with a smaller C_in. The MIM and the 5 fF sensor are fixed by the specification, and the well changes the drawn core, so the row stays unmet with its figure printed.
+The noise is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. At tt in fast mode it is 79 e- rms: 47 e- of kT/C from the two resets of in (6.83 fF), 54 e- from the auto-zero sample (0.72 mV on disc_in above 1 MHz in the .noise of the auto-zero configuration, referred to in through the gain of 0.57), and 34 e- from the .noise of the follower and inverter in the decision configuration, weighted by the double sampling of the auto-zero 500 ns before the latch. The stretch row's 60 e- is missed. The two resets alone take 47 e-, which leaves 37 e- for the rest, less than the auto-zero sample by itself. That term falls with more gain from in to disc_in, either less than the 1.7 fF of parasitics on disc_in or a follower in an isolated p-well with its body on its source (gain near 0.95 instead of 0.85), and the reset term only with a smaller C_in, of which 1.8 fF beyond the 5 fF sensor is the follower's gate, the switch junctions and wiring. The specification fixes only the sensor and the 10 fF MIM, so these are design levers. None has been tried yet, and the row stays unmet with its figure printed.
 
 The fake-hit rate is the chance that an empty frame reads as a hit, taking the noise and the pixel-to-pixel threshold as independent and normal, so that a hit needs their sum to pass the mean threshold. With the model's mean threshold, its sigma from eight seeds and its noise, the rate is below 1e-10 % at every corner (1e-11 % at ff_hot), against the stretch row's 0.01 %. The threshold of a 24-pixel column is drawn from the same mean and sigma with a fixed seed in the datasheet.
 
@@ -295,25 +295,26 @@ Magic counts the metal4 over the MIM's metal3 bottom plate as capacitance beside
 
 ## Verification
 
-Every pixel bench is a plain ngspice deck in `bench/` with `num_threads=1` and gmin of 1e-15 wherever a node holds charge. The supplies, the references (`bench/levels.inc`) and one kit buffer (sky130_fd_sc_hd__buf_2) and one RC row line for each phase are in `bench/rows.inc`. `bench/pixel.inc` adds the 5 fF sensor, the pixel and its hit load, and `bench/core.inc` adds the core, fe_bias and fe_outbuf for the model's block runs. Their phases come either from the sequencer RTL in Icarus through d_cosim (`bench/sequencer.inc`) or from PWL sources made from the sequencer's own edges (`build/phases/phases.inc`), which drive the same row lines.
+Every pixel bench is a plain ngspice deck in `bench/` with `num_threads=1` and gmin of 1e-15 wherever a node holds charge. The supplies, the references (`bench/levels.inc`) and one kit buffer (sky130_fd_sc_hd__buf_2) and one RC row line for each phase are in `bench/rows.inc`. vref1 and vref2 reach every bench through 1 kOhm from their sources, 10 pF of decoupling at the column end and 600 um of line (`reference_line` in `bench/levels.inc`). `bench/pixel.inc` adds the 5 fF sensor and the pixel, and `bench/core.inc` adds the core, fe_bias and fe_readout for the model's block runs. Both read the bit as the matrix does, through `bench/column_end.inc`: the pixel's sel on its own row line, the pixel at the far end of the column's readout line (`spice/column_line.spice`) with the other 23 pixels' drains as an estimated load, and fe_colend on the periphery supply. Their phases come either from the sequencer RTL in Icarus through d_cosim (`bench/sequencer.inc`, one column) or from PWL sources made from the sequencer's own edges (`build/phases/phases.inc`), which drive the same row lines. The bit is the one that the sequencer takes off col_bit at the end of the readout's first half clock, on dout with dout_valid in the co-simulated benches and on col_bit at that instant in the others.
 
 | bench | what it runs | rows |
 |---|---|---|
-| frame | the sequencer RTL through d_cosim; a set-up read, a charge at the start of a frame, the read that decides | hit_fast, hit_slow, no_hit, latch, power_fast, power_slow, hold_droop, idle_current |
+| frame | the sequencer RTL through d_cosim; a set-up read, a charge at the start of a frame, the read that decides with its readout, and the rest of that read's frame period, over which the power is taken | hit_fast, hit_slow, no_hit, latch, power_fast, power_slow, hold_droop, idle_current |
 | threshold | the search of `bench/search.inc` on the latched bit, eight halvings of 0.05 to 0.45 fC (0.0016 fC), with the step printed beside each threshold | threshold, threshold_sigma |
-| function | as frame, over frames of 2, 0, 0.4, 0, 10 and 0 fC in fast mode, then the same in slow mode after a mode change | function_typical, function |
+| function | as frame, over frames of 2, 0, 0.4, 0, 10 and 0 fC in fast mode, then the same in slow mode after a mode change; a bit that is wrong or flagged not valid is counted | function_typical, function |
 | az_loop | fe_core with the auto-zero loop broken between disc_in and fb (Middlebrook's voltage and current injection), .ac | az_stability |
 | history | the same search after a 2 fC frame and after an empty frame | az_residual, threshold_history |
 | drift | disc_in held at its trip point by a searched charge, with az and lat off, from one half-slot after az off to lat on | disc_in_drift |
 | startup | a read from idle with vbp at vdd and az held on; the follower's and inverter 1's currents at az off against their final values | startup_settle |
 | model | command bench: the model's block runs, the model, and its own threshold search on the pixel (see Model) | model_agreement, noise, fake_hit |
-| seq_rearm | Icarus test of frame_start held across clock windows | sequencer_rearm |
-| sequencer | command bench (`make seq-check`): the self-checking Icarus bench around a reference model of the phase table, then the reset test | sequencer_bench, sequencer_reset |
+| readout | one fe_readout at the far end of the column line against fe_colend, 23 more fe_readout idle on the other taps; the far pixel writes 1 over a held 0, 0 over a held 1 and 1 again, each for half a clock, then park pulls col low | readout_keeper, readout_settle |
+| seq_rearm | Icarus test of frame_start held across clock windows, counting reads and bits taken | sequencer_rearm |
+| sequencer | command bench (`make seq-check`): the self-checking Icarus bench with six columns around a reference model of the read table and the readout, a model of the column ends that drives col_bit from a pattern that changes every window, and a consumer that takes the bits as the matrix does; then the reset test | sequencer_bench, sequencer_reset |
 | flow | command bench (`make flow-check`): `flow/run.sh` takes fe_sequencer through the kit's stock OpenROAD flow for sky130hd and times the routed design in OpenSTA at the slow and fast Liberty corners, one at a time, with a 5% derate | flow_setup_slack, flow_hold_slack, flow_violations |
 
 The sensor is a 5 fF capacitor with a 2 ns current pulse drawn out of in. The bound of disc_in_drift, 0.55 mV, is the 0.01 fC budget line of leakage onto disc_in converted with the smallest sensitivity of the threshold to disc_in over the interval (0.018 fC per mV, drift bench at ff_hot in slow mode, schematic).
 
-Four faults are planted, each a patch that signoff applies to a copy of the project:
+Five faults are planted, each a patch that signoff applies to a copy of the project:
 
 | patch | slip | must fail |
 |---|---|---|
@@ -321,6 +322,7 @@ Four faults are planted, each a patch that signoff applies to a copy of the proj
 | `tests/faults/long_threshold_switch.patch` | the threshold switch drawn and netlisted at twice the reset switch's gate length | threshold (0.07 fC at ff_hot in fast mode) |
 | `tests/faults/late_az_release.patch` | az released one half-slot late, on the edge where rst rises | sequencer_bench |
 | `tests/faults/floating_dummy.patch` | the gate of a dummy beside inverter 2 left unconnected in the layout script | LVS of fe_core |
+| `tests/faults/short_keeper.patch` | the column keeper's NMOS drawn at 2 um, the length of its PMOS, instead of 8 um | readout_keeper (1.54 at ss_cold) |
 
 The long threshold switch moves the model's own figure the same way. Its release step grows from -36.8 to -49.7 mV, and the model bench on the patched copy gives 0.173 fC against 0.171 fC from its threshold search, down from 0.260 fC (tt, fast mode, `signoff sim` of the model bench on a patched copy, extracted core).
 
@@ -328,11 +330,11 @@ The long threshold switch moves the model's own figure the same way. Its release
 
 | folder | contents |
 |---|---|
-| xschem | the leaf schematics fe_input, fe_disc, fe_bias and fe_outbuf, with the reason for each size beside the device |
+| xschem | the leaf schematics fe_input, fe_disc, fe_bias, fe_readout and fe_colend, with the reason for each size beside the device |
 | spice | fe_core and fe_pixel, the hand-written levels above the leaves |
 | layout | fe_core.tcl, the Magic script of the drawn core |
 | rtl | fe_sequencer |
-| bench | the decks, their shared includes, the sequencer testbenches and the d_cosim wrapper |
+| bench | the decks, their shared includes, the sequencer testbenches and the d_cosim wrappers (seq_cosim with one column, seq_column_cosim with six) |
 | model | frontend.py (the model's equations), measure.py (readings of ngspice's output), decks.py (decks assembled on signoff's models and cells) |
 | flow | the stock OpenROAD flow's configuration for fe_sequencer, its constraints and the script that prints slack and violations |
 | tools | phases.py (PWL phase file from the sequencer's edges), results.py (the results tables), corners.py (the sweep, mismatch and crossing tables), layout_png.py (the layout picture), datasheet.py and datasheet_plots.py (the datasheet's tables and curves) |
