@@ -25,6 +25,7 @@ SAMPLE_SHIFT_MV = 1.5
 CALIBRATION_FC = 0.26
 THRESHOLD_FLOOR_FC = 0.15
 CORRELATED_HALVES = 4
+TRIP_TOLERANCE_V = 0.05
 
 FRAME_VALUES = ["in_released", "hold_seconds", "in_auto_zero", "disc_in_auto_zero",
                 "disc_in_released", "in_decision", "out_decision", "hit_volts"]
@@ -152,7 +153,14 @@ class Blocks:
         decision = self.run("model_noise.sp", f"{name}_noise_decision",
                             {"fast": fast, "auto_zero": 0, "in_level": f"{in_level:.6f}",
                              "disc_level": f"{levels['disc_level']:.6f}"},
-                            ["disc_level", "disc_in_gain"])
+                            ["disc_level", "out_level", "disc_in_gain"])
+
+        # The decision configuration must sit at the trip point that the auto-zero
+        # found. An operating point off it would give the noise of a railed inverter.
+        if abs(decision["out_level"] - decision["disc_level"]) > TRIP_TOLERANCE_V:
+            raise measure.MeasureError(
+                f"{name}: decision configuration settled with out at {decision['out_level']:.3f} V and "
+                f"disc_in at {decision['disc_level']:.3f} V, off the trip point")
 
         # Refer the noise at out to in by the gain for a charge step, taken a decade
         # below the double sampling's first peak, where out follows the step.

@@ -21,12 +21,6 @@ Vph_az_n az_n_q 0 {vdd*(1-auto_zero)}
 Vph_fast fast_q 0 {vdd*fast}
 Vph_sel sel_q 0 0
 Vph_park park_q 0 0
-
-* The readout's driver stack has a node between two off PMOS devices that only
-* leakage defines, and at ss_cold the operating point of the decision
-* configuration needed gmin stepping for it. A node set at vdd, where that
-* leakage takes it, lets Newton start there.
-.nodeset v(xreadout.drive_p)={vdd}
 vreset reset_level 0 {vref1_level}
 
 * Noiseless 1 Gohm resistors give the floating in and disc_in their levels. Their

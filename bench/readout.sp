@@ -156,6 +156,8 @@ echo "bit_errors = $&bit_errors"
 
 * keeper override: the driver's current over the keeper's where the keeper
 * pushes back hardest. A keeper that wins holds col where the two are equal.
+* Only the transmission gate's device of the matching type is counted, which
+* leaves out the other device's help and so reads low.
 let drive_up = @m.xdriver.xmenablep.msky130_fd_pr__pfet_01v8[id]
 let drive_down = @m.xdriver.xmenablen.msky130_fd_pr__nfet_01v8[id]
 let keep_down = @m.xcolend.xmkeepn.msky130_fd_pr__nfet_01v8[id]

@@ -69,8 +69,34 @@ def run(text, folder, name):
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:
         raise DeckError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+    check_output(output, name)
+    return output
+
+
+# ngspice's aids to a hard operating point, in the order it tries them
+STEPPING = re.compile(r"^(?:note|warning): (?:starting )?(dynamic gmin|true gmin|source) stepping (failed|completed)?",
+                      re.IGNORECASE)
+
+
+def check_output(output, name):
+    """Fail on an ngspice error, a failed step or an operating point that only the transient fallback found.
+
+    A gmin or source stepping that fails is not an error when a later aid of the same
+    operating point completes, because the point is then a converged one.
+    """
+    pending = None
     for line in output.splitlines():
-        lowered = line.lower()
+        lowered = line.strip().lower()
+        stepping = STEPPING.match(lowered)
+        if stepping:
+            if stepping.group(2) == "failed":
+                pending = line.strip()
+            elif stepping.group(2) == "completed":
+                pending = None
+            continue
+        if lowered.startswith("note: transient op started"):
+            raise DeckError(f"{name}: the operating point converged only as a transient ({pending or 'no stepping'})")
         if lowered.startswith("error") or "fatal" in lowered or "failed" in lowered:
             raise DeckError(f"{name}: {line.strip()}")
-    return output
+    if pending:
+        raise DeckError(f"{name}: {pending}, and no later aid completed")

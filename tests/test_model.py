@@ -147,3 +147,20 @@ def test_deck_assembly(tmp_path):
         decks.assemble(deck, "H", "N", tmp_path, {"charge_fc": 1})
     with pytest.raises(decks.DeckError, match="missing"):
         decks.assemble(tmp_path / "bench" / "none.sp", "H", "N", tmp_path)
+
+
+def test_operating_point_aids():
+    print("a stepping that fails before a later one completes is a converged point")
+    converged = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                 "Note: Starting true gmin stepping\nNote: True gmin stepping completed\nout_level = 0.47\n")
+    decks.check_output(converged, "deck")
+
+    print("the transient fallback, a failure left alone and an error all fail")
+    fallback = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(decks.DeckError, match="only as a transient"):
+        decks.check_output(fallback, "deck")
+    with pytest.raises(decks.DeckError, match="no later aid completed"):
+        decks.check_output("Warning: Dynamic gmin stepping failed\n", "deck")
+    with pytest.raises(decks.DeckError, match="measure"):
+        decks.check_output(converged + "Error: measure out failed\n", "deck")

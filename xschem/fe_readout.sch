@@ -189,11 +189,11 @@ N 520 0 520 120 {lab=bit_n}
 N 520 -120 560 -120 {lab=bit_n}
 N 520 120 560 120 {lab=bit_n}
 N 600 -180 600 -150 {lab=vdd}
-N 600 -90 600 -70 {lab=drive_p}
+N 600 -90 600 -70 {lab=drive}
 N 600 -10 600 0 {lab=col}
 N 600 0 600 10 {lab=col}
 N 600 0 720 0 {lab=col}
-N 600 70 600 90 {lab=drive_n}
+N 600 70 600 90 {lab=drive}
 N 600 150 600 180 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -120 0 0 {name=MDRIVEP
 L=0.35
@@ -259,9 +259,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 600 120 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 180 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {devices/lab_wire.sym} 600 -80 0 0 {name=w4 sig_type=std_logic lab=drive_p}
-C {devices/lab_wire.sym} 600 80 0 0 {name=w5 sig_type=std_logic lab=drive_n}
+C {devices/lab_wire.sym} 600 -80 0 0 {name=w4 sig_type=std_logic lab=drive}
+C {devices/lab_wire.sym} 600 80 0 0 {name=w5 sig_type=std_logic lab=drive}
 T {1.68/0.84 stacks: 5.3x the keeper
 at ss_cold from the far end} 640 -200 0 0 0.2 0.2 {}
-T {enables on the col side: an idle driver
-loads col with the enables' drains only} 640 60 0 0 0.2 0.2 {}
+T {inverter and transmission gate: no node
+floats while sel is low} 640 60 0 0 0.2 0.2 {}
