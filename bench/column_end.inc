@@ -1,6 +1,6 @@
 * Readout line and column end of the single-pixel benches
 
-.include column_line.inc
+.include ../spice/column_line.spice
 .include ../build/netlist/fe_colend.spice
 
 * the pixel's own sel line, the length of the column

@@ -2,7 +2,7 @@
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include rows.inc
-.include column_line.inc
+.include ../spice/column_line.spice
 .include ../build/netlist/fe_readout.spice
 .include ../build/netlist/fe_colend.spice
 

@@ -1,4 +1,4 @@
-* Column readout line
+* Shared line of a column
 
 * 600 um of metal 2 at a 25 um pixel pitch, one pi segment per pixel
 * (22.5 Ohm and 2.5 fF each). Tap k is (k+1) x 25 um from the column end.
