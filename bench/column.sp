@@ -8,6 +8,8 @@
 
 .param vdd=1.8
 .param fast=1
+* Newton goes straight to source stepping, which the operating point needs
+.option noopiter gminsteps=0
 .option klu xtrtol=7 gmin=1e-15 reltol=1e-3 abstol=1e-12 chgtol=1e-16 method=gear
 
 * two windows of column 0 one frame apart at 4 MHz: the read (8 clocks fast or
@@ -40,23 +42,25 @@ vspeed speed_source 0 {vdd*fast}
 vframe frame_source frame_skip pwl(0 0 {t_window1-100n} 0 {t_window1-99n} {vdd} {t_window1+t_windows+100n} {vdd}
 + {t_window1+t_windows+101n} 0 {t_window2-100n} 0 {t_window2-99n} {vdd})
 vframe_skip frame_skip 0 pulse(0 {vdd} {t_skip} 1n 1n 200n 500n 5)
-vclock1 clock_source clock_2 pulse(0 {vdd} {t_window1} 1n 1n 124n 250n {clocks})
+vclock1 clock clock_2 pulse(0 {vdd} {t_window1} 1n 1n 124n 250n {clocks})
 vclock2 clock_2 0 pulse(0 {vdd} {t_window2} 1n 1n 124n 250n {clocks})
 
-* clock through its source resistance into a kit clock buffer
-rclock clock_source clock_in 1k
-xclock_buffer clock_in 0 0 vdig vdig clock_buffered sky130_fd_sc_hd__clkbuf_1
+* The clock goes straight into the sequencer's input bridge. A kit clock buffer
+* here made every clock edge an analog event in the buffer, and a slow run took
+* 10.4 minutes at tt instead of 5.1.
 
 * the sequencer RTL in Icarus with six columns, column 0's lines out
-* ivlng maps the ports in their order, each MSB first
-acontrols [col_bit speed_source frame_source rst_n_source clock_buffered]
+* ivlng maps the ports in their order, each vector MSB first: controls in, then
+* lines[22:0] and sels[23:0] out (two output vectors, because the shim keeps at
+* most 32 bits per port)
+acontrols [col_bit speed_source frame_source rst_n_source clock]
 + [col_bit_d speed_d frame_d rst_n_d clock_d] to_digital
 asequencer [col_bit_d speed_d frame_d rst_n_d clock_d]
-+ [fast_d hold_n_d hold_d lat_n_d lat_d thr_d rst_d az_n_d az_d fol_d bias_d
-+ park_d sel23_d sel22_d sel21_d sel20_d sel19_d sel18_d sel17_d sel16_d sel15_d sel14_d sel13_d sel12_d
-+ sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d
-+ dout_pixel4_d dout_pixel3_d dout_pixel2_d dout_pixel1_d dout_pixel0_d
-+ dout_column2_d dout_column1_d dout_column0_d valid_d dout_valid_d dout_d] sequencer
++ [dout_pixel4_d dout_pixel3_d dout_pixel2_d dout_pixel1_d dout_pixel0_d
++ dout_column2_d dout_column1_d dout_column0_d valid_d dout_valid_d dout_d park_d
++ fast_d hold_n_d hold_d lat_n_d lat_d thr_d rst_d az_n_d az_d fol_d bias_d
++ sel23_d sel22_d sel21_d sel20_d sel19_d sel18_d sel17_d sel16_d sel15_d sel14_d sel13_d sel12_d
++ sel11_d sel10_d sel9_d sel8_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d] sequencer
 aphases [bias_d fol_d az_d az_n_d rst_d thr_d lat_d lat_n_d hold_d hold_n_d fast_d park_d]
 + [bias_q fol_q az_q az_n_q rst_q thr_q lat_q lat_n_q hold_q hold_n_q fast_q park_q] to_analog
 aselects [sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d sel10_d sel11_d
@@ -82,27 +86,14 @@ xdut vdd vdig vref1_source vref2_source
 + in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 in20 in21 in22 in23
 + col col_bit driven_column
 
-* the victim's column: the same pattern on the same phases with its aggressors
-* empty
-* The sequencer image runs once in an ngspice session, so both columns of the
-* victim case share one transient, and see the same time steps.
-xquiet vdd vdig vref1_source vref2_source
-+ bias_q fol_q az_q az_n_q rst_q thr_q lat_q lat_n_q hold_q hold_n_q fast_q
-+ sel0_q sel1_q sel2_q sel3_q sel4_q sel5_q sel6_q sel7_q sel8_q sel9_q sel10_q sel11_q
-+ sel12_q sel13_q sel14_q sel15_q sel16_q sel17_q sel18_q sel19_q sel20_q sel21_q sel22_q sel23_q park_q
-+ quiet_in0 quiet_in1 quiet_in2 quiet_in3 quiet_in4 quiet_in5 quiet_in6 quiet_in7 quiet_in8 quiet_in9
-+ quiet_in10 quiet_in11 quiet_in12 quiet_in13 quiet_in14 quiet_in15 quiet_in16 quiet_in17 quiet_in18
-+ quiet_in19 quiet_in20 quiet_in21 quiet_in22 quiet_in23 quiet_col quiet_col_bit driven_column
-
 * charge of each pixel in the frame before the deciding read, in fC
 * Every 50 fC pixel sits between two empty ones, and the pattern has runs of
-* equal bits. Pixel 11 is the victim, empty between aggressors 10 and 12, and
-* the last pixel is an aggressor too.
+* equal bits. The last pixel is at 50 fC, so the readout ends on a high col.
 .param pattern0=0 pattern1=0.4 pattern2=2 pattern3=2 pattern4=0.4 pattern5=0
 .param pattern6=0 pattern7=2 pattern8=0.4 pattern9=0 pattern10=50 pattern11=0
 .param pattern12=50 pattern13=0 pattern14=0.4 pattern15=0.4 pattern16=0.4 pattern17=0
 .param pattern18=0 pattern19=0 pattern20=2 pattern21=0.4 pattern22=0 pattern23=50
-.param aggressor_fc=50
+.param setup_fc=50
 .csparam pattern0={pattern0}
 .csparam pattern1={pattern1}
 .csparam pattern2={pattern2}
@@ -153,41 +144,20 @@ isensor20 in20 0 pulse(0 {pattern20*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
 isensor21 in21 0 pulse(0 {pattern21*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
 isensor22 in22 0 pulse(0 {pattern22*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
 isensor23 in23 0 pulse(0 {pattern23*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet0 quiet_in0 0 pulse(0 {pattern0*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet1 quiet_in1 0 pulse(0 {pattern1*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet2 quiet_in2 0 pulse(0 {pattern2*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet3 quiet_in3 0 pulse(0 {pattern3*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet4 quiet_in4 0 pulse(0 {pattern4*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet5 quiet_in5 0 pulse(0 {pattern5*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet6 quiet_in6 0 pulse(0 {pattern6*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet7 quiet_in7 0 pulse(0 {pattern7*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet8 quiet_in8 0 pulse(0 {pattern8*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet9 quiet_in9 0 pulse(0 {pattern9*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet11 quiet_in11 0 pulse(0 {pattern11*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet13 quiet_in13 0 pulse(0 {pattern13*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet14 quiet_in14 0 pulse(0 {pattern14*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet15 quiet_in15 0 pulse(0 {pattern15*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet16 quiet_in16 0 pulse(0 {pattern16*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet17 quiet_in17 0 pulse(0 {pattern17*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet18 quiet_in18 0 pulse(0 {pattern18*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet19 quiet_in19 0 pulse(0 {pattern19*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet20 quiet_in20 0 pulse(0 {pattern20*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet21 quiet_in21 0 pulse(0 {pattern21*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-iquiet22 quiet_in22 0 pulse(0 {pattern22*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
 
-* the aggressors' charge in the set-up read as well, so that its readout ends
+* the 50 fC pixels' charge in the set-up read as well, so that its readout ends
 * with the last pixel's hit before col is parked
 * thr holds in at vref2 from reset until the read starts, so the charge comes
 * just after thr falls and before the auto-zero.
-isetup10 in10 0 pulse(0 {aggressor_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
-isetup12 in12 0 pulse(0 {aggressor_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
-isetup23 in23 0 pulse(0 {aggressor_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
+isetup10 in10 0 pulse(0 {setup_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
+isetup12 in12 0 pulse(0 {setup_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
+isetup23 in23 0 pulse(0 {setup_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
 
 .control
 set num_threads=1
 let half_vdd = vdd_level/2
 
-save v(col) v(dout) v(dout_valid) v(valid) v(clock_buffered)
+save v(col) v(dout) v(dout_valid) v(valid) v(clock)
 save v(dout_pixel0) v(dout_pixel1) v(dout_pixel2) v(dout_pixel3) v(dout_pixel4)
 save v(dout_column0) v(dout_column1) v(dout_column2)
 save v(xdut.xcolumn.sel_tap0) v(xdut.xcolumn.sel_tap1) v(xdut.xcolumn.sel_tap2) v(xdut.xcolumn.sel_tap3)
@@ -196,8 +166,6 @@ save v(xdut.xcolumn.sel_tap8) v(xdut.xcolumn.sel_tap9) v(xdut.xcolumn.sel_tap10)
 save v(xdut.xcolumn.sel_tap12) v(xdut.xcolumn.sel_tap13) v(xdut.xcolumn.sel_tap14) v(xdut.xcolumn.sel_tap15)
 save v(xdut.xcolumn.sel_tap16) v(xdut.xcolumn.sel_tap17) v(xdut.xcolumn.sel_tap18) v(xdut.xcolumn.sel_tap19)
 save v(xdut.xcolumn.sel_tap20) v(xdut.xcolumn.sel_tap21) v(xdut.xcolumn.sel_tap22) v(xdut.xcolumn.sel_tap23)
-save v(in11) v(quiet_in11) v(xdut.xcolumn.xpixel11.disc_in) v(xquiet.xcolumn.xpixel11.disc_in)
-save v(az_q) v(lat_q)
 echo "column: set-up read, frame and deciding read to $&t_stop s"
 tran 2n $&t_stop 0 200n
 
@@ -259,7 +227,7 @@ while pixel < 24
   * col at the column end where the sequencer samples col_bit
   let t_sample = -1
   let fall_count = read_clocks + pixel + 1
-  meas tran t_sample when v(clock_buffered)=$&half_vdd fall=$&fall_count from=$&t_window2
+  meas tran t_sample when v(clock)=$&half_vdd fall=$&fall_count from=$&t_window2
   if t_sample < 0
     echo "column: no sampling edge for pixel $&pixel"
     quit 1
@@ -306,57 +274,5 @@ while pixel < 23
 end
 echo "sel_gap_ns = $&sel_gap_ns"
 
-* the victim's levels just before az opens and just before lat rises in the
-* deciding read, in the column with aggressors and in the quiet one
-let t_az = -1
-let t_lat = -1
-let level_az = 0.9*vdd_level
-let level_lat = 0.1*vdd_level
-meas tran t_az when v(az_q)=$&level_az fall=1 from=$&t_window2
-meas tran t_lat when v(lat_q)=$&level_lat rise=1 from=$&t_window2
-if t_az < 0 or t_lat < 0
-  echo "column: az or lat edge of the deciding read not found"
-  quit 1
-end
-let in_step = vector(2)
-let disc_step = vector(2)
-let column = 0
-while column < 2
-  if column = 0
-    set in_node = "v(in11)"
-    set disc_node = "v(xdut.xcolumn.xpixel11.disc_in)"
-  else
-    set in_node = "v(quiet_in11)"
-    set disc_node = "v(xquiet.xcolumn.xpixel11.disc_in)"
-  end
-  let in_az = -10
-  let in_decision = -10
-  let disc_az = -10
-  let disc_decision = -10
-  meas tran in_az find $in_node at=$&t_az
-  meas tran in_decision find $in_node at=$&t_lat
-  meas tran disc_az find $disc_node at=$&t_az
-  meas tran disc_decision find $disc_node at=$&t_lat
-  if in_az < -5 or in_decision < -5 or disc_az < -5 or disc_decision < -5
-    echo "column: victim levels not measured"
-    quit 1
-  end
-  let in_step[column] = in_decision - in_az
-  let disc_step[column] = disc_decision - disc_az
-  echo "victim in column $&column: in $&in_az V at the auto-zero, $&in_decision V at the decision"
-  echo "victim in column $&column: disc_in $&disc_az V at the auto-zero, $&disc_decision V at the decision"
-  let column = column + 1
-end
-
-* shift referred to the input through the gain of the quiet column
-* C_in is the model bench's 6.8 fF on the extracted core, the same at every corner.
-let gain = disc_step[1]/in_step[1]
-echo "victim_gain = $&gain"
-if gain < 0.1
-  echo "column: gain from in to disc_in not readable"
-  quit 1
-end
-let victim_shift_fc = 6.8*abs(disc_step[0] - disc_step[1])/gain
-echo "victim_shift_fc = $&victim_shift_fc"
 .endc
 .end

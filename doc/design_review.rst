@@ -318,9 +318,10 @@ by the rows named here once it lands.
      - The column end parks col low after bit 23, so col has the same level at
        every thr release and auto-zero. col and sel stay off the in and
        disc_in wires.
-     - Row column_victim (column bench, victim case, both modes, every
-       corner). Row sequencer_bench checks that park rises after bit 23 and
-       never with a sel.
+     - Row column_victim (the column's victim case, bench column_victim, both
+       modes, every corner). Row sequencer_bench checks that park rises after
+       bit 23 and never with a sel, and row column_function reads the column
+       with the park in place.
    * - R23
      - high
      - A shared vbp or vbn line running beside the phase lines picks up each
@@ -348,8 +349,8 @@ by the rows named here once it lands.
      - The datasheet gives power and bias currents at every corner, sf and fs
        at the hot end included, and the readout's power apart. This comes
        with the leaner bias leg, which changes these currents.
-     - Pending with the leaner bias leg. The datasheet gives the power at
-       each CI corner from the frame bench in the meantime.
+     - The leaner bias leg, which follows the column and is not built yet.
+       Until then the datasheet gives the power at tt only.
    * - R26
      - low
      - The pending list said that the noise levers are fixed by the

@@ -4,28 +4,43 @@ The front-end reads one pixel of a rolling-shutter matrix once per frame and giv
 
 A read copies the input node through a dynamic NMOS source follower onto a 10 fF MIM capacitor and auto-zeroes a current-starved inverter behind it while the charge is still on the input node. The input node is then reset to vref1, which moves the inverter input by the signal less the threshold. A second starved inverter latches the decision, both inverters are made full CMOS to hold the bit with no bias, and the input node is stepped to vref2 to start the next frame. The threshold is set by dvref = vref2 - vref1 and the input node capacitance, and the offsets of the follower and of the inverter are cancelled on the capacitor every frame. The technique follows *Ultra-Low Power Discrete-Time Readout for CMOS Radiation Sensors* (S. Durando, IEEE NSS/MIC 2021), section II.
 
-Every figure in this datasheet names the run that made it and its view: the extracted core (fe_core from its layout, capacitance only, inside the whole pixel with the schematics of fe_bias and fe_outbuf), the drawn layout, the sequencer RTL or the model.
+Every figure in this datasheet names the run that made it and its view: the extracted core (fe_core from its layout, capacitance only, inside the whole pixel with the schematics of fe_bias and fe_readout, and fe_colend at the column end), the drawn layout, the sequencer RTL or the model.
 
 ## Block diagram
 
 ```
  vref1 ──rst──┐   ┌──thr── vref2                     fe_core
               │   │
- sensor ──────┴─in┴──► follower ──fol_out──┤├──disc_in──► inverter 1 ──out──┬──► fe_outbuf ──► hit
-                      (fe_input)  │   MIM 10 fF  │ ▲  (vbp, hold)          │
+ sensor ──────┴─in┴──► follower ──fol_out──┤├──disc_in──► inverter 1 ──out──┬──► fe_readout ──► col
+                      (fe_input)  │   MIM 10 fF  │ ▲  (vbp, hold)          │    (hold_n, sel)
                                  tail            │ └──── az switch ── fb ──┤
                                   │              └◄── inverter 2 (vbp, lat) ◄┘
  fe_bias: vref1-gated units, x1 or x4 by fast, switched by bias ──► vbp, and the follower's sink on tail
- fe_sequencer (SystemVerilog, one per matrix) ──► bias fol az az_n rst thr lat lat_n hold hold_n fast
+ fe_sequencer (SystemVerilog, one per matrix) ──► bias fol az az_n rst thr lat lat_n hold hold_n fast sel park
+```
+
+A column is 24 pixels on shared phase lines and one shared readout line, col, with fe_colend at its end:
+
+```
+ fe_sequencer ──┬── phase lines, vref1, vref2 (600 um) ──┬── ... ──┐
+   sel[23:0] ───┼─ sel[0] ──────────┼─ sel[1] ───────────┼── ... ──┤   one sel line per pixel
+                ▼                   ▼                    ▼         ▼
+           fe_pixel 0          fe_pixel 1           fe_pixel 2   fe_pixel 23
+                │ col                │ col                │ col        │ col
+ col ◄──────────┴───────────────────┴────────────────────┴── ... ──┘   600 um of metal 2
+  │
+ fe_colend: keeper, park, receiver ──► col_bit ──► fe_sequencer ──► dout, dout_valid
 ```
 
 | block | view | contents |
 |---|---|---|
 | fe_core | drawn layout | follower and its switch, reset and threshold switches, 10 fF MIM, both inverters, auto-zero switch |
 | fe_bias | schematic | vref1-gated bias units for vbp and for the follower's sink, one or four by fast |
-| fe_outbuf | schematic | NOR of out and hold_n, then two inverters |
+| fe_readout | schematic | NOR of out and hold_n (the held bit), a local inverter of sel, an inverter and a transmission gate onto col that conducts only while sel is high |
 | fe_pixel | SPICE | the three blocks above, one per pixel |
-| fe_sequencer | SystemVerilog | phase generator, one per matrix |
+| fe_colend | schematic | keeper of col (weak inverters, PMOS 0.42/2 and NMOS 0.42/8), park NMOS, receiver that gives col_bit |
+| fe_column | SPICE | 24 fe_pixel, the column's lines at a 25 um pitch, one sel line per pixel, fe_colend |
+| fe_sequencer | SystemVerilog | phases and readout of six columns of 24 pixels, one per matrix sector |
 
 ## Pins
 
@@ -43,18 +58,24 @@ fe_pixel has the following ports.
 | lat, lat_n | digital input | vdd | inverter 2 enabled |
 | hold, hold_n | digital input | vdd | headers bypassed and bit held, high between reads |
 | fast | digital input | vdd | four times the bias current |
-| hit | digital output | vdd | 1 for a hit, valid while hold is high |
+| sel | digital input | vdd | the pixel drives col, raised only while hold is high |
+| col | tri-state output | vdd | the column's shared line, high for a hit, driven only while sel is high |
 
-fe_sequencer drives the phase lines of a row.
+fe_column adds vdd_periphery (fe_colend's supply), in0 to in23, sel0 to sel23, park (col pulled low while high) and col_bit (col at full swing, 1 for a hit, into the sequencer).
+
+fe_sequencer drives the phase lines of the column being read and then reads that column out. Its full port table and timing rules are in the README (Ports of fe_sequencer).
 
 | port | direction | function |
 |---|---|---|
-| clk | input | 4 MHz, running only in the read window |
-| rst_n | input | low forces idle with thr high |
-| frame_start | input | high around each read window; a rising edge starts one read at the next rising clock edge, and a fall ends a read that is still running |
+| clk | input | 4 MHz, running only in the window: at least 33 clocks (fast) or 57 clocks (slow) |
+| rst_n | input | low parks every column with thr and park high and clears every column's primed bit |
+| frame_start | input | high around each window; each rise moves the column pointer on, and the next rising clock edge starts a read of that column |
 | speed | input | 1 for a fast read, registered at the start of the read |
-| bias, fol, az, az_n, rst, thr, lat, lat_n, hold, hold_n, fast | output | phase lines to every pixel of the row |
-| valid | output | 1 while the row's hit bits come from a whole read that followed a whole read |
+| col_bit[c] | input | column c's bit from its fe_colend |
+| bias, fol, az, az_n, rst, thr, lat, lat_n, hold, hold_n, fast [c] | output | phase lines of column c |
+| sel[c*24+i], park[c] | output | select of pixel i of column c, park of column c's line |
+| dout, dout_valid, dout_pixel, dout_column | output | the bits of the column read, one per clock, with their pixel and column |
+| valid | output | 1 while the bits of the column being read come from a whole read that followed a whole read of that column |
 
 ## Read sequence
 
@@ -71,7 +92,9 @@ lat     ‾‾‾\__________________________/‾‾‾‾‾‾‾‾‾‾‾�
 hold    ‾‾‾\________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
 ```
 
-az_n, lat_n and hold_n are the complements of az, lat and hold. The decision is taken when rst falls at half-slot 7, and hit is valid from half-slot 11, when hold rises, until the next read. Idle is hold and lat high and every other line low.
+az_n, lat_n and hold_n are the complements of az, lat and hold. The decision is taken when rst falls at half-slot 7, and the bit is held from half-slot 11, when hold rises, until the next read. Idle is hold and lat high and every other line low.
+
+After half-slot 15 the sequencer reads the column out in the same window, one pixel per clock at 4 MHz in both modes: sel of pixel k is high in the first half of readout clock k (clock 8 + k fast, 32 + k slow), col_bit is sampled on the falling edge that ends it, and the bit leaves on dout with dout_valid, dout_pixel = k and dout_column. After bit 23, park pulls col low for half a clock and the keeper holds it there, so col has the same level at every thr release and auto-zero. A window is 33 clocks (8.25 us) fast and 57 clocks (14.25 us) slow.
 
 The waveforms below come from one read of the whole pixel with the sequencer RTL driving the row lines, after a frame with a 0.4 fC hit (solid) and after an empty frame (dashed). in is pulled down by the hit, fol_out follows it, and disc_in and out split after the reset to vref1 and are latched apart when lat rises.
 
@@ -79,11 +102,13 @@ The waveforms below come from one read of the whole pixel with the sequencer RTL
 
 To drive a matrix:
 
-- Give each read window at least 8 clocks (fast) or 32 clocks (slow), and raise frame_start at least one clock period before the first clock of the window.
-- A read starts only on a rising edge of frame_start, so a frame_start held high across a window starts one read.
+- Give each window 33 clocks (fast) or 57 clocks (slow), and raise frame_start at least one clock period before the first clock of the window.
+- A read starts only on a rising edge of frame_start, so a frame_start held high across a window starts one read. Each rise moves the column pointer on, with or without clocks.
+- Take dout on each rising clock edge while dout_valid is high, as the bit of pixel dout_pixel of column dout_column.
 - speed is registered when the read starts. A change during a read applies to the next one.
-- Lower frame_start after the last clock of each window. A read that loses its clock part-way is ended when frame_start falls: bias and fol fall at once without a clock, and the next rise of frame_start starts a fresh read. A frame_start held high over a second window starts no read there, and hit and valid keep the first window's bit.
-- Take hit only while valid is high. The first read after rst_n, and the read after one that stopped before its thr pulse, are set-up reads, and their bit is not valid.
+- Lower frame_start after the last clock of each window. A read that loses its clock part-way is ended when frame_start falls: bias and fol fall at once without a clock, and the next rise of frame_start starts a fresh read. A frame_start held high over a second window starts no read there.
+- Use the bits only while valid is high. The first read after rst_n, and the read after one that stopped before its thr pulse, are set-up reads, and their bit is not valid.
+- Drive each phase line from at least a sky130_fd_sc_hd__buf_2 at the column end, each sel line and park from at least a buf_1, and vref1 and vref2 through at most 1 kOhm with 10 pF of decoupling at the column end.
 - Hold vref1 at 0.80 V and vref2 at vref1 + 64.6 mV. The threshold moves by about 0.007 fC for each mV of dvref (threshold bench at tt in fast mode with dvref of 64 and 66 mV, extracted core).
 
 ## Modes

@@ -34,6 +34,8 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 
 **Idle current of a bit that changes while sel is low.** When the held bit goes from hit to empty, bit_n rises and couples through the driver PMOS's gate into the floating node between the two PMOS devices of the tri-state stack, which rises to about 2.15 V at tt with vdd at 1.8 V. It then leaks away through the drain junction over tens of microseconds. The readout's supply current was 180 pA 0.1 us after the change, 24 pA after 1.5 us, 8 pA after 4.5 us and 1.6 pA after 33 us, against 0.84 pA when settled (tt, schematic, a 40 us run while designing). The charge is about 0.7 fC per change, so the frame average is not affected, but an idle current taken soon after a read that turns a hit into an empty bit contains this tail. The readout bench takes the empty bit's idle current first, from the settled operating point, and then the hit bit's.
 
+**A floating node in the readout's operating point.** The first fe_readout drove col through a tri-state stack, two PMOS and two NMOS in series, whose middle nodes float while sel is low. The model's noise deck, an operating point with out held, failed to converge at ss_cold: gmin and source stepping both failed and ngspice went on from a transient operating point. Starting Newton with the stack node at vdd only moved the failure. The driver is now an inverter of the held bit and a transmission gate onto col that conducts only while sel is high, so every node of the readout has a DC path while sel is low and the node that rose to 2.15 V above is gone. The noise deck then converged at tt and ss_cold (model bench, run by hand at those corners), the driver overrides the keeper by 6.01 at tt, 5.15 at ss_cold and 6.90 at ff_hot, and the readout's idle current is 1.27 pA at tt (readout bench, schematic).
+
 ## Layout
 
 **Coupling on in read as droop.** With the follower under inverter 1 and beside the auto-zero switch, in coupled 15 aF to out and 19 aF to disc_in, which move between the two points where the droop is taken, and the droop read 3 mV at tt. The follower and the input switches now sit at the left edge, and the MIM's top-plate contact is a small corner. Both couplings are under 3 aF and the droop is 0.6 mV at tt (extracted core).
@@ -149,3 +151,9 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 **Keeper and leakage currents at the solver's resolution.** The keeper's current while it holds col against 23 idle drivers read 4 pA at ff_hot and 24 pA at tt, because col sits within vntol (1 uV) of its rail and the keeper's conductance turns that error into picoamperes. The readout bench prints col's distance from its rail while held (under 0.1 mV at every corner, inside reltol) instead, and takes the keeper's margin during a write, where its current is microamperes.
 
 **min() with more than two arguments.** ngspice's control-section min() takes two vectors, and a call with four failed with "no function as min with that arity" and left the figure empty. The readout bench nests two-argument calls.
+
+**A sequencer port wider than 32 bits.** The first column bench hung inside ngspice with no error: the CI run that carried it failed after 3092 s, and a run by hand stopped advancing at 4.0 us, where a stack trace showed ngspice spinning in the Icarus shim's step(). The six-column wrapper put column 0's 47 outputs on one vector, and the shim (ivlng) keeps at most 32 bits of a port: it walks a port's changed bits with a 32-bit mask, so once a bit past 31 changed the loop never ended. The instance also listed the outputs in the wrong order for that vector. The wrapper now has two output vectors of 23 and 24 bits, the deck lists them in port order, most significant bit first, and the run at tt in fast mode ends in 7.4 minutes with no wrong bit. The rule of one input and one output vector came from vlnggen's port order for Verilator; Icarus keeps the declared order, which the deck follows.
+
+**Two columns in one run.** The victim case first sat in the column bench as a second, quiet copy of the column in the same transient, because the sequencer image starts only once in an ngspice session. Every time step then solved two columns, and one column alone takes 7.4 minutes in fast mode and 10.4 minutes in slow mode at tt (column bench, schematic of the readout, extracted core), so the pair could not meet the 10 minutes of one run. The victim case is now its own deck with one column on PWL phases from the sequencer's edges and two transients in one session, aggressors on and off, with the aggressors' current switched by `alter` so that the netlist is read once. At the single-pixel decks' tolerances (abstol 1e-14, chgtol 1e-18) its first transient had not ended after 18 minutes, so it runs at the column bench's (reltol 1e-3, abstol 1e-12, chgtol 1e-16), 5.8 minutes for both transients at tt in fast mode.
+
+**A column run over its ten minutes.** With the clock through a kit clock buffer, as in the single-pixel benches, the column bench took 10.4 minutes in slow mode at tt on one thread, 12.8 minutes with six other runs on the machine: 13,617 accepted and 4,416 rejected time points, 25 s of them an operating point that tried two rounds of gmin stepping before source stepping found it. The column is the object of this bench and the clock buffer is the periphery's, so the clock source now feeds the sequencer's input bridge directly, and the operating point starts with source stepping (noopiter, gminsteps=0). The same run then took 5.1 minutes with 9,457 accepted and 2,386 rejected points and no wrong bit. A clock made inside the Icarus wrapper was faster still (4.2 minutes) but moves the clock out of the deck, and was not kept.
