@@ -373,5 +373,9 @@ by the rows named here once it lands.
      - low
      - CI took about 20 minutes on a clean clone before the column bench,
        which adds about 27 CPU-minutes.
-     - CI stays within 30 minutes, aiming at 25.
-     - The clean-clone CI time in the README.
+     - CI stays within 30 minutes, aiming at 25. The column runs were cut
+       from more than 10 to 5.5 to 7 minutes each (clock straight into the
+       sequencer's bridge, victim case in its own deck).
+     - Not met yet. A clean-clone CI run took 2599 s on 2026-12-23 with the
+       column (README, Tools and commands), and the overrun stands in
+       ``signoff/pending``.
