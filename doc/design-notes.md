@@ -157,3 +157,5 @@ Each entry is a failure met while the pixel was built, with its cause and the fi
 **Two columns in one run.** The victim case first sat in the column bench as a second, quiet copy of the column in the same transient, because the sequencer image starts only once in an ngspice session. Every time step then solved two columns, and one column alone takes 7.4 minutes in fast mode and 10.4 minutes in slow mode at tt (column bench, schematic of the readout, extracted core), so the pair could not meet the 10 minutes of one run. The victim case is now its own deck with one column on PWL phases from the sequencer's edges and two transients in one session, aggressors on and off, with the aggressors' current switched by `alter` so that the netlist is read once. At the single-pixel decks' tolerances (abstol 1e-14, chgtol 1e-18) its first transient had not ended after 18 minutes, so it runs at the column bench's (reltol 1e-3, abstol 1e-12, chgtol 1e-16), 5.8 minutes for both transients at tt in fast mode.
 
 **A column run over its ten minutes.** With the clock through a kit clock buffer, as in the single-pixel benches, the column bench took 10.4 minutes in slow mode at tt on one thread, 12.8 minutes with six other runs on the machine: 13,617 accepted and 4,416 rejected time points, 25 s of them an operating point that tried two rounds of gmin stepping before source stepping found it. The column is the object of this bench and the clock buffer is the periphery's, so the clock source now feeds the sequencer's input bridge directly, and the operating point starts with source stepping (noopiter, gminsteps=0). The same run then took 5.1 minutes with 9,457 accepted and 2,386 rejected points and no wrong bit. A clock made inside the Icarus wrapper was faster still (4.2 minutes) but moves the clock out of the deck, and was not kept.
+
+**A gain guard that rejected real runs.** The victim deck first refused a ratio of the disc_in and in steps below 0.1 as unreadable, and three of its six runs stopped there (tt in slow mode at 0.098, ff_hot at 0.060 and 0.059). An empty pixel's out has swung by the decision and pulls disc_in back through inverter 1's gate-drain capacitance, so the ratio is small by nature. The guard now refuses only a ratio below 0.01, and the shift is still referred through that ratio, which overstates it against the small-signal gain at the trip point. The worst shift is 0.0020 fC at ff_hot in fast mode (clean-clone CI run, extracted core).
