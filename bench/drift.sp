@@ -27,6 +27,9 @@
 .csparam t_end={t_lat_on}
 .csparam interval_share={3/4}
 
+* The runs that read only disc_in stop just after lat on.
+.csparam t_float_stop={t_lat_on+20n}
+
 * phase lines into the row drivers: idle after reset, then a read whose rst
 * stays low, so that no signal step reaches disc_in
 vbias_q bias_q 0 pwl(0 0 {t_read} 0 {t_read+1n} {vdd})
@@ -57,9 +60,14 @@ set num_threads=1
 save v(col_bit) v(xdut.disc_in)
 set failed = 0
 
-* check the bracket at -0.3 and 0.3 fC
-set low = -0.3
-set high = 0.3
+* first bracket, 0.055 to 0.13 fC, around the balances of the CI corners
+* A bracket with no flip in it is moved past the side that did not flip, at twice
+* its width, at most three times, and each move adds a halving. The search so ends
+* on the step of 16 halvings of -0.3 to 0.3 fC.
+set low = 0.055
+set high = 0.13
+set width = 0.075
+set halvings = 13
 alterparam balance_fc = $low
 reset
 tran 1n $&t_stop 0 20n
@@ -78,6 +86,51 @@ if bit < 0
   set failed = 1
 end
 set bit_high = "$&bit"
+repeat 3
+  if $failed = 0
+    if $bit_low < $&half_vdd
+      let moved = $low - 2*$width
+      set high = $low
+      set bit_high = $bit_low
+      set low = "$&moved"
+      let width = 2*$width
+      set width = "$&width"
+      let halvings = $halvings + 1
+      set halvings = "$&halvings"
+      echo "drift: no flip in the bracket, moved down to $low"
+      alterparam balance_fc = $low
+      reset
+      tran 1n $&t_stop 0 20n
+      let bit = -1
+      meas tran bit find v(col_bit) at=$&t_decided
+      if bit < 0
+        set failed = 1
+      end
+      set bit_low = "$&bit"
+    else
+      if $bit_high > $&half_vdd
+        let moved = $high + 2*$width
+        set low = $high
+        set bit_low = $bit_high
+        set high = "$&moved"
+        let width = 2*$width
+        set width = "$&width"
+        let halvings = $halvings + 1
+        set halvings = "$&halvings"
+        echo "drift: no flip in the bracket, moved up to $high"
+        alterparam balance_fc = $high
+        reset
+        tran 1n $&t_stop 0 20n
+        let bit = -1
+        meas tran bit find v(col_bit) at=$&t_decided
+        if bit < 0
+          set failed = 1
+        end
+        set bit_high = "$&bit"
+      end
+    end
+  end
+end
 if $bit_low < $&half_vdd
   set failed = 1
 end
@@ -85,9 +138,9 @@ if $bit_high > $&half_vdd
   set failed = 1
 end
 
-* halve the bracket 16 times, to 1e-5 fC
+* halve the bracket to 1e-5 fC
 if $failed = 0
-  repeat 16
+  repeat $halvings
     let middle = ($low + $high)/2
     set middle = "$&middle"
     alterparam balance_fc = $middle
@@ -111,7 +164,7 @@ let balance = ($low + $high)/2
 set balance = "$&balance"
 alterparam balance_fc = $balance
 reset
-tran 1n $&t_stop 0 20n
+tran 1n $&t_float_stop 0 20n
 let disc_start = -1
 let disc_end = -1
 meas tran disc_start find v(xdut.disc_in) at=$&t_start
@@ -133,7 +186,7 @@ foreach side 1 2
   set charge = "$&charge"
   alterparam balance_fc = $charge
   reset
-  tran 1n $&t_stop 0 20n
+  tran 1n $&t_float_stop 0 20n
   set plot_$side = $curplot
 end
 set response_mv = 1e3

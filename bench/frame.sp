@@ -17,7 +17,10 @@
 .param t_windows={clocks*250n}
 .param t_charge={t_window1+t_windows+300n}
 .param t_period_end={t_window2+frame_us*1u}
-.tran 2n {t_period_end} 0 200n
+
+* Inside a window the clock and phase edges set breakpoints at least every 125 ns,
+* so TMAX acts only on the quiet frame and the rest of the period.
+.tran 2n {t_period_end} 0 1u
 
 * matrix control: reset, frame_start around each window, speed, gated clock
 vreset rst_n_source 0 pwl(0 0 200n 0 201n {vdd})
@@ -65,5 +68,9 @@ bapart apart 0 v=abs(v(xdut.out)-v(xdut.disc_in))
 
 .control
 set num_threads=1
+
+* The sequencer's bridges make ngspice lower trtol to 1 for the whole circuit.
+* The pixel is solved at the default of 7 instead, as in the decks on PWL phases.
+set xtrtol=7
 .endc
 .end

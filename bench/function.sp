@@ -67,7 +67,12 @@ while window < 13
 end
 alter @vclock[pwl] = points
 
-tran 2n $&t_stop 0 200n
+* The sequencer's bridges make ngspice lower trtol to 1 for the whole circuit.
+* The pixel is solved at the default of 7 instead, as in the decks on PWL phases.
+* Breakpoints of the clock and phase edges set the step inside each window, so
+* TMAX acts only on the quiet frames between them.
+set xtrtol=7
+tran 2n $&t_stop 0 1u
 
 * read each pixel bit as the sequencer takes it off col, against its frame's charge
 * Frames alternate between a charge of 0.4 fC or more and none. The bit is taken

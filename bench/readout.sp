@@ -6,7 +6,9 @@
 .include ../build/netlist/fe_readout.spice
 .include ../build/netlist/fe_colend.spice
 
-.option gmin=1e-15 reltol=1e-4 abstol=1e-15 chgtol=1e-18 method=gear
+* At reltol 3e-4 the keeper ratio stays within about 1% of its value at 1e-4 and 1e-5
+* (tt, ff_hot), while 1e-3 reads it 1.3% high at tt.
+.option gmin=1e-15 reltol=3e-4 abstol=1e-15 chgtol=1e-18 method=gear
 
 * readout clocks at 4 MHz: sel high for the first half of a clock
 .param t_half=125n
@@ -18,7 +20,9 @@
 .param t_rewrite=5u
 .param t_park={t_rewrite+t_half}
 .param t_end={t_park+1u}
-.tran 0.1n {t_end} 0 2n
+
+* Between the edges the lines are held, so TMAX only paces the idle stretches.
+.tran 0.1n {t_end} 0 20n
 
 * idle phase lines of a held pixel
 vbias_q bias_q 0 0
