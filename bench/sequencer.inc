@@ -1,12 +1,12 @@
 * Sequencer RTL driving the row lines
 
-* clock through its source resistance into a kit clock buffer
-rclock clock_source clock_in 1k
-xclockbuf clock_in 0 0 vdig vdig clock_buffered sky130_fd_sc_hd__clkbuf_1
+* The clock goes straight into the sequencer's input bridge, as in the column
+* bench. It reaches no analog block, and a kit clock buffer here made each idle
+* clock edge about a hundred time points.
 
 * the sequencer RTL in Icarus, one column
 * ivlng maps each vector port MSB first
-acontrols [col_bit speed_source frame_source rst_n_source clock_buffered]
+acontrols [col_bit speed_source frame_source rst_n_source clock_source]
 + [col_bit_d speed_d frame_d rst_n_d clock_d] to_digital
 asequencer [col_bit_d speed_d frame_d rst_n_d clock_d]
 + [valid_d dout_valid_d dout_d park_d sel_d fast_d hold_n_d hold_d lat_n_d lat_d thr_d rst_d az_n_d az_d fol_d bias_d] sequencer
