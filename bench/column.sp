@@ -8,9 +8,9 @@
 
 .param vdd=1.8
 .param fast=1
-* Newton goes straight to source stepping, which the operating point needs
-.option noopiter gminsteps=0
-.option klu xtrtol=7 gmin=1e-15 reltol=1e-3 abstol=1e-12 chgtol=1e-16 method=gear
+* chgtol of 1e-15 takes a third of the time points out of the readouts, and
+* moves col at the samples by under 1 uV against 1e-16.
+.option klu xtrtol=7 gmin=1e-15 reltol=1e-3 abstol=1e-12 chgtol=1e-15 method=gear
 
 * two windows of column 0 one frame apart at 4 MHz: the read (8 clocks fast or
 * 32 slow), the readout of 24 pixels and the clock that ends the park
@@ -78,13 +78,55 @@ aoutputs [dout_d dout_valid_d valid_d dout_pixel0_d dout_pixel1_d dout_pixel2_d 
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq_column_cosim.vvp"]
 
+* operating point with every node driven
+* The sequencer's outputs are all low at the operating point, which leaves in,
+* fol_out, the bias legs and inverter 2's stack on leakage alone, and Newton, gmin
+* and source stepping take minutes there or fail. Newton solves with these lines
+* held high and each latch set, and the lines fall to the sequencer's levels in
+* the first nanoseconds, a microsecond before the set-up read.
+.ic v(xdut.bias)={vdd}
+.ic v(xdut.fol)={vdd}
+.ic v(xdut.thr)={vdd}
+.ic v(xdut.lat)={vdd}
+.ic v(xdut.hold)={vdd}
+.ic v(xdut.az_n)={vdd}
+.ic v(xdut.fast)={vdd}
+.ic v(xdut.park)={vdd}
+.ic v(xdut.xcolumn.xpixel0.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel1.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel2.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel3.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel4.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel5.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel6.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel7.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel8.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel9.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel10.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel11.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel12.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel13.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel14.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel15.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel16.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel17.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel18.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel19.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel20.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel21.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel22.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel23.disc_in)={vdd}
+
 * the column read, with its drivers and references
 xdut vdd vdig vref1_source vref2_source
 + bias_q fol_q az_q az_n_q rst_q thr_q lat_q lat_n_q hold_q hold_n_q fast_q
 + sel0_q sel1_q sel2_q sel3_q sel4_q sel5_q sel6_q sel7_q sel8_q sel9_q sel10_q sel11_q
 + sel12_q sel13_q sel14_q sel15_q sel16_q sel17_q sel18_q sel19_q sel20_q sel21_q sel22_q sel23_q park_q
 + in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 in20 in21 in22 in23
-+ col col_bit driven_column
++ col col_bit
++ vss_tap0 vss_tap1 vss_tap2 vss_tap3 vss_tap4 vss_tap5 vss_tap6 vss_tap7 vss_tap8 vss_tap9 vss_tap10
++ vss_tap11 vss_tap12 vss_tap13 vss_tap14 vss_tap15 vss_tap16 vss_tap17 vss_tap18 vss_tap19 vss_tap20
++ vss_tap21 vss_tap22 vss_tap23 driven_column
 
 * charge of each pixel in the frame before the deciding read, in fC
 * Every 50 fC pixel sits between two empty ones, and the pattern has runs of
@@ -120,38 +162,38 @@ xdut vdd vdig vref1_source vref2_source
 .csparam pattern23={pattern23}
 
 * 2 ns pulses of collected charge after the set-up read
-isensor0 in0 0 pulse(0 {pattern0*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor1 in1 0 pulse(0 {pattern1*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor2 in2 0 pulse(0 {pattern2*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor3 in3 0 pulse(0 {pattern3*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor4 in4 0 pulse(0 {pattern4*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor5 in5 0 pulse(0 {pattern5*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor6 in6 0 pulse(0 {pattern6*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor7 in7 0 pulse(0 {pattern7*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor8 in8 0 pulse(0 {pattern8*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor9 in9 0 pulse(0 {pattern9*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor10 in10 0 pulse(0 {pattern10*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor11 in11 0 pulse(0 {pattern11*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor12 in12 0 pulse(0 {pattern12*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor13 in13 0 pulse(0 {pattern13*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor14 in14 0 pulse(0 {pattern14*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor15 in15 0 pulse(0 {pattern15*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor16 in16 0 pulse(0 {pattern16*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor17 in17 0 pulse(0 {pattern17*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor18 in18 0 pulse(0 {pattern18*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor19 in19 0 pulse(0 {pattern19*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor20 in20 0 pulse(0 {pattern20*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor21 in21 0 pulse(0 {pattern21*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor22 in22 0 pulse(0 {pattern22*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
-isensor23 in23 0 pulse(0 {pattern23*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor0 in0 vss_tap0 pulse(0 {pattern0*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor1 in1 vss_tap1 pulse(0 {pattern1*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor2 in2 vss_tap2 pulse(0 {pattern2*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor3 in3 vss_tap3 pulse(0 {pattern3*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor4 in4 vss_tap4 pulse(0 {pattern4*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor5 in5 vss_tap5 pulse(0 {pattern5*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor6 in6 vss_tap6 pulse(0 {pattern6*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor7 in7 vss_tap7 pulse(0 {pattern7*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor8 in8 vss_tap8 pulse(0 {pattern8*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor9 in9 vss_tap9 pulse(0 {pattern9*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor10 in10 vss_tap10 pulse(0 {pattern10*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor11 in11 vss_tap11 pulse(0 {pattern11*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor12 in12 vss_tap12 pulse(0 {pattern12*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor13 in13 vss_tap13 pulse(0 {pattern13*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor14 in14 vss_tap14 pulse(0 {pattern14*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor15 in15 vss_tap15 pulse(0 {pattern15*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor16 in16 vss_tap16 pulse(0 {pattern16*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor17 in17 vss_tap17 pulse(0 {pattern17*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor18 in18 vss_tap18 pulse(0 {pattern18*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor19 in19 vss_tap19 pulse(0 {pattern19*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor20 in20 vss_tap20 pulse(0 {pattern20*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor21 in21 vss_tap21 pulse(0 {pattern21*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor22 in22 vss_tap22 pulse(0 {pattern22*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
+isensor23 in23 vss_tap23 pulse(0 {pattern23*1f/2n} {t_charge} 0.2n 0.2n 1.8n 1)
 
 * the 50 fC pixels' charge in the set-up read as well, so that its readout ends
 * with the last pixel's hit before col is parked
 * thr holds in at vref2 from reset until the read starts, so the charge comes
 * just after thr falls and before the auto-zero.
-isetup10 in10 0 pulse(0 {setup_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
-isetup12 in12 0 pulse(0 {setup_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
-isetup23 in23 0 pulse(0 {setup_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
+isetup10 in10 vss_tap10 pulse(0 {setup_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
+isetup12 in12 vss_tap12 pulse(0 {setup_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
+isetup23 in23 vss_tap23 pulse(0 {setup_fc*1f/2n} {t_setup_charge} 0.2n 0.2n 1.8n 1)
 
 .control
 set num_threads=1
@@ -166,6 +208,7 @@ save v(xdut.xcolumn.sel_tap8) v(xdut.xcolumn.sel_tap9) v(xdut.xcolumn.sel_tap10)
 save v(xdut.xcolumn.sel_tap12) v(xdut.xcolumn.sel_tap13) v(xdut.xcolumn.sel_tap14) v(xdut.xcolumn.sel_tap15)
 save v(xdut.xcolumn.sel_tap16) v(xdut.xcolumn.sel_tap17) v(xdut.xcolumn.sel_tap18) v(xdut.xcolumn.sel_tap19)
 save v(xdut.xcolumn.sel_tap20) v(xdut.xcolumn.sel_tap21) v(xdut.xcolumn.sel_tap22) v(xdut.xcolumn.sel_tap23)
+save v(rst_q) v(thr_q) v(sel0_q) v(vss_tap23) v(xdut.xcolumn.vdd_tap23)
 echo "column: set-up read, frame and deciding read to $&t_stop s"
 tran 2n $&t_stop 0 200n
 
@@ -273,6 +316,49 @@ while pixel < 23
   let pixel = pixel + 1
 end
 echo "sel_gap_ns = $&sel_gap_ns"
+
+* far pixel's rails against the column end, over the deciding read's decision
+* (rst rising to thr rising) and over its readout (sel of pixel 0 rising to the end)
+let t_reset = -1
+let t_threshold = -1
+let t_select = -1
+meas tran t_reset when v(rst_q)=$&half_vdd rise=1 from=$&t_window2
+meas tran t_threshold when v(thr_q)=$&half_vdd rise=1 from=$&t_window2
+meas tran t_select when v(sel0_q)=$&half_vdd rise=1 from=$&t_window2
+if t_reset < 0 or t_threshold < t_reset or t_select < t_threshold
+  echo "column: rst, thr or sel edge of the deciding read not found"
+  quit 1
+end
+let window = 0
+while window < 2
+  if window = 0
+    let t_from = t_reset
+    let t_to = t_threshold
+  else
+    let t_from = t_select
+    let t_to = t_stop
+  end
+  let vss_high = -10
+  let vss_low = 10
+  let vdd_low = -10
+  meas tran vss_high max v(vss_tap23) from=$&t_from to=$&t_to
+  meas tran vss_low min v(vss_tap23) from=$&t_from to=$&t_to
+  meas tran vdd_low min v(xdut.xcolumn.vdd_tap23) from=$&t_from to=$&t_to
+  if vss_high < -5 or vss_low > 5 or vdd_low < -5
+    echo "column: rails of pixel 23 were not measured"
+    quit 1
+  end
+  let vss_bounce = 1000*max(vss_high, -vss_low)
+  let vdd_drop = 1000*(vdd_level - vdd_low)
+  if window = 0
+    echo "vss_bounce_decision_mv = $&vss_bounce"
+    echo "vdd_drop_decision_mv = $&vdd_drop"
+  else
+    echo "vss_bounce_readout_mv = $&vss_bounce"
+    echo "vdd_drop_readout_mv = $&vdd_drop"
+  end
+  let window = window + 1
+end
 
 .endc
 .end

@@ -5,6 +5,9 @@
 + sel9_q sel10_q sel11_q sel12_q sel13_q sel14_q sel15_q sel16_q sel17_q sel18_q sel19_q sel20_q
 + sel21_q sel22_q sel23_q park_q in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14
 + in15 in16 in17 in18 in19 in20 in21 in22 in23 col col_bit
++ vss_tap0 vss_tap1 vss_tap2 vss_tap3 vss_tap4 vss_tap5 vss_tap6 vss_tap7 vss_tap8 vss_tap9 vss_tap10
++ vss_tap11 vss_tap12 vss_tap13 vss_tap14 vss_tap15 vss_tap16 vss_tap17 vss_tap18 vss_tap19 vss_tap20
++ vss_tap21 vss_tap22 vss_tap23
 
 * references through their source resistance and the decoupling at the column
 * end; the 600 um lines to the pixels are part of fe_column
@@ -59,36 +62,38 @@ xdrive_sel22 sel22_q 0 0 vdig vdig sel22 sky130_fd_sc_hd__buf_1
 xdrive_sel23 sel23_q 0 0 vdig vdig sel23 sky130_fd_sc_hd__buf_1
 xdrive_park park_q 0 0 vdig vdig park sky130_fd_sc_hd__buf_1
 
-* the column on the periphery supply at its end, col_bit into the sequencer
+* the column with its rails fed at the column end, col_bit into the sequencer
 xcolumn vdd 0 vdig in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17
 + in18 in19 in20 in21 in22 in23 vref1 vref2 bias fol az az_n rst thr lat lat_n hold hold_n fast sel0
 + sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18
-+ sel19 sel20 sel21 sel22 sel23 park col col_bit fe_column
++ sel19 sel20 sel21 sel22 sel23 park col col_bit vss_tap0 vss_tap1 vss_tap2 vss_tap3 vss_tap4 vss_tap5
++ vss_tap6 vss_tap7 vss_tap8 vss_tap9 vss_tap10 vss_tap11 vss_tap12 vss_tap13 vss_tap14 vss_tap15
++ vss_tap16 vss_tap17 vss_tap18 vss_tap19 vss_tap20 vss_tap21 vss_tap22 vss_tap23 fe_column
 xcol_bit_load col_bit 0 0 vdig vdig col_bit_load sky130_fd_sc_hd__buf_1
 
-* sensors
-csensor0 in0 0 5f
-csensor1 in1 0 5f
-csensor2 in2 0 5f
-csensor3 in3 0 5f
-csensor4 in4 0 5f
-csensor5 in5 0 5f
-csensor6 in6 0 5f
-csensor7 in7 0 5f
-csensor8 in8 0 5f
-csensor9 in9 0 5f
-csensor10 in10 0 5f
-csensor11 in11 0 5f
-csensor12 in12 0 5f
-csensor13 in13 0 5f
-csensor14 in14 0 5f
-csensor15 in15 0 5f
-csensor16 in16 0 5f
-csensor17 in17 0 5f
-csensor18 in18 0 5f
-csensor19 in19 0 5f
-csensor20 in20 0 5f
-csensor21 in21 0 5f
-csensor22 in22 0 5f
-csensor23 in23 0 5f
+* sensors on their own pixel's vss
+csensor0 in0 vss_tap0 5f
+csensor1 in1 vss_tap1 5f
+csensor2 in2 vss_tap2 5f
+csensor3 in3 vss_tap3 5f
+csensor4 in4 vss_tap4 5f
+csensor5 in5 vss_tap5 5f
+csensor6 in6 vss_tap6 5f
+csensor7 in7 vss_tap7 5f
+csensor8 in8 vss_tap8 5f
+csensor9 in9 vss_tap9 5f
+csensor10 in10 vss_tap10 5f
+csensor11 in11 vss_tap11 5f
+csensor12 in12 vss_tap12 5f
+csensor13 in13 vss_tap13 5f
+csensor14 in14 vss_tap14 5f
+csensor15 in15 vss_tap15 5f
+csensor16 in16 vss_tap16 5f
+csensor17 in17 vss_tap17 5f
+csensor18 in18 vss_tap18 5f
+csensor19 in19 vss_tap19 5f
+csensor20 in20 vss_tap20 5f
+csensor21 in21 vss_tap21 5f
+csensor22 in22 vss_tap22 5f
+csensor23 in23 vss_tap23 5f
 .ends driven_column

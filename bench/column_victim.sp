@@ -65,21 +65,56 @@ vsel21 sel21_q 0 pulse(0 {vdd} {t_read1+t_window+21*250n} 1n 1n 124n 1 1)
 vsel22 sel22_q 0 pulse(0 {vdd} {t_read1+t_window+22*250n} 1n 1n 124n 1 1)
 vsel23 sel23_q 0 pulse(0 {vdd} {t_read1+t_window+23*250n} 1n 1n 124n 1 1)
 
+* operating point with every node driven
+* In the reset state of the phases fol_out and the bias legs float on leakage and
+* Newton does not converge. Newton solves with bias, fol and fast held high and
+* each latch set, and the three lines fall in the first nanoseconds.
+.ic v(xdut.bias)={vdd}
+.ic v(xdut.fol)={vdd}
+.ic v(xdut.fast)={vdd}
+.ic v(xdut.xcolumn.xpixel0.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel1.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel2.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel3.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel4.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel5.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel6.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel7.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel8.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel9.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel10.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel11.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel12.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel13.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel14.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel15.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel16.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel17.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel18.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel19.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel20.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel21.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel22.disc_in)={vdd}
+.ic v(xdut.xcolumn.xpixel23.disc_in)={vdd}
+
 * the column with its drivers and references
 xdut vdd vdig vref1_source vref2_source
 + bias_q fol_q az_q az_n_q rst_q thr_q lat_q lat_n_q hold_q hold_n_q fast_q
 + sel_q sel1_q sel2_q sel3_q sel4_q sel5_q sel6_q sel7_q sel8_q sel9_q sel10_q sel11_q
 + sel12_q sel13_q sel14_q sel15_q sel16_q sel17_q sel18_q sel19_q sel20_q sel21_q sel22_q sel23_q park_q
 + in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15 in16 in17 in18 in19 in20 in21 in22 in23
-+ col col_bit driven_column
++ col col_bit
++ vss_tap0 vss_tap1 vss_tap2 vss_tap3 vss_tap4 vss_tap5 vss_tap6 vss_tap7 vss_tap8 vss_tap9 vss_tap10
++ vss_tap11 vss_tap12 vss_tap13 vss_tap14 vss_tap15 vss_tap16 vss_tap17 vss_tap18 vss_tap19 vss_tap20
++ vss_tap21 vss_tap22 vss_tap23 driven_column
 
 * aggressors: 2 ns pulses of collected charge just after thr falls in the set-up
 * read and after its readout, as the column bench's
 vhit hit 0 pwl(0 0 {t_setup_charge} 0 {t_setup_charge+0.2n} 1 {t_setup_charge+2n} 1 {t_setup_charge+2.2n} 0
 + {t_charge} 0 {t_charge+0.2n} 1 {t_charge+2n} 1 {t_charge+2.2n} 0)
-gaggressor10 in10 0 hit 0 {aggressor_fc*1f/2n}
-gaggressor12 in12 0 hit 0 {aggressor_fc*1f/2n}
-gaggressor23 in23 0 hit 0 {aggressor_fc*1f/2n}
+gaggressor10 in10 vss_tap10 hit 0 {aggressor_fc*1f/2n}
+gaggressor12 in12 vss_tap12 hit 0 {aggressor_fc*1f/2n}
+gaggressor23 in23 vss_tap23 hit 0 {aggressor_fc*1f/2n}
 
 .control
 set num_threads=1

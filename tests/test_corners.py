@@ -185,36 +185,105 @@ def test_mismatch_garbled_statistic_fails(config):
         corners.mismatch(config / "extra.toml", [path], ["ss_cold"], "spread_mean", "spread_sigma", 3, root=config)
 
 
+CROSSING_ROWS = """
+[[spec]]
+name = "latch"
+figure = "frame.latch_pct"
+max = 100
+unit = "%"
+at = {fast = [0, 1], charge_fc = [0, 0.4]}
+
+[[spec]]
+name = "az_stability"
+figure = "az_loop.phase_margin_deg"
+min = 60
+unit = "deg"
+at = {fast = [0, 1]}
+"""
+
+
+def crossing_config(folder):
+    limits = (folder / "limits.toml").read_text()
+    corners_only = limits[:limits.index("[[spec]]")]
+    return write(folder, "crossings.toml", corners_only + CROSSING_ROWS)
+
+
+def latch_lines(corner, values):
+    return [f"latch,{corner} charge_fc={charge} fast={fast},{value},%,schematic"
+            for (fast, charge), value in zip([(0, 0), (0, 0.4), (1, 0), (1, 0.4)], values)]
+
+
+def margin_lines(corner, values):
+    return [f"az_stability,{corner} fast={fast},{value},deg,schematic" for fast, value in zip([0, 1], values)]
+
+
 def crossing_table(config, lines):
     path = write(config, "values.csv", HEADER + "\n".join(lines) + "\n")
-    return corners.crossings(config / "limits.toml", [path], ["latch", "az_stability"], root=config)
+    return corners.crossings(crossing_config(config), [path], ["latch", "az_stability"], root=config)
 
 
 def test_crossings_pick_the_worst_in_either_order(config):
     print("the highest latch time and the lowest margin, listed in both orders")
+    corner = "ss_cold vdd=1.98"
+    lines = latch_lines(corner, [40, 120, 30, 50]) + margin_lines(corner, [75, 55])
     for order in (1, -1):
-        text = crossing_table(config, [
-            "latch,ss_cold charge_fc=0 fast=0 vdd=1.98,40,%,schematic",
-            "latch,ss_cold charge_fc=0.4 fast=0 vdd=1.98,120,%,schematic",
-            "az_stability,ss_cold fast=0 vdd=1.98,75,deg,schematic",
-            "az_stability,ss_cold fast=1 vdd=1.98,55,deg,schematic",
-        ][::order])
+        text, missing = crossing_table(config, lines[::order])
         assert "| latch | ss_cold | ss | high | 1.98 | 0 | 120 | <= 100 % | missed |" in text
         assert "| az_stability | ss_cold | ss | high | 1.98 | 0 | 55 | >= 60 deg | missed |" in text
+        assert "| latch | <= 100 % | 120 (missed) |" in text
+        assert "| az_stability | >= 60 deg | 55 (missed) |" in text
+        assert missing == []
 
 
 def test_crossings_held(config):
-    text = crossing_table(config, [
-        "latch,tt charge_fc=0 fast=1,40,%,schematic",
-        "az_stability,tt fast=1,75,deg,schematic",
-    ])
-    assert "| latch | tt | tt | typical | 1.8 | 27 | 40 | <= 100 % | held |" in text
+    text, missing = crossing_table(config, latch_lines("tt", [40, 45, 20, 25]) + margin_lines("tt", [75, 80]))
+    assert "| latch | tt | tt | typical | 1.8 | 27 | 45 | <= 100 % | held |" in text
     assert "| az_stability | tt | tt | typical | 1.8 | 27 | 75 | >= 60 deg | held |" in text
+    assert "| row | limit | tt, 27 C, 1.8 V, res and cap typical |" in text
+    assert "| latch | <= 100 % | 45 |" in text
+    assert missing == []
+
+
+def test_crossings_one_column_per_crossing(config):
+    print("two crossings side by side, each with its own worst")
+    text, missing = crossing_table(config, latch_lines("tt", [40, 45, 20, 25]) + margin_lines("tt", [75, 80])
+                                   + latch_lines("ss_cold vdd=1.98", [60, 70, 50, 55]) + margin_lines("ss_cold vdd=1.98", [66, 65]))
+    assert "| row | limit | ss, 0 C, 1.98 V, res and cap high | tt, 27 C, 1.8 V, res and cap typical |" in text
+    assert "| latch | <= 100 % | 70 | 45 |" in text
+    assert "| az_stability | >= 60 deg | 65 | 75 |" in text
+    assert missing == []
+
+
+def test_crossings_missing_mode_is_listed(config):
+    print("a crossing with one mode of two must not read as held")
+    text, missing = crossing_table(config, latch_lines("tt", [40, 45, 20, 25]) + margin_lines("tt", [75])
+                                   + latch_lines("ss_cold", [60, 70, 50, 55]) + margin_lines("ss_cold", [66, 65]))
+    assert "| az_stability | tt | tt | typical | 1.8 | 27 | 75 | >= 60 deg | 1 of 2 values |" in text
+    assert "| az_stability | ss_cold | ss | high | 1.62 | 0 | 65 | >= 60 deg | held |" in text
+    assert "| az_stability | >= 60 deg | 65 | 75 (1 of 2 values) |" in text
+    assert missing == ["az_stability at tt 1.8 V 27 C"]
+
+
+def test_crossings_crossing_with_no_value_is_listed(config):
+    text, missing = crossing_table(config, latch_lines("tt", [40, 45, 20, 25]) + margin_lines("tt", [75, 80])
+                                   + latch_lines("ss_cold", [60, 70, 50, 55]))
+    assert "| az_stability | >= 60 deg | no value | 75 |" in text
+    assert missing == ["az_stability at ss_cold 1.62 V 0 C"]
 
 
 def test_crossings_row_with_no_value_fails(config):
     with pytest.raises(corners.CornersError, match="az_stability has no value"):
-        crossing_table(config, ["latch,tt charge_fc=0 fast=1,40,%,schematic"])
+        crossing_table(config, latch_lines("tt", [40, 45, 20, 25]))
+
+
+def test_crossings_command_writes_the_table_and_fails_on_a_gap(config, capsys):
+    lines = latch_lines("tt", [40, 45, 20, 25]) + margin_lines("tt", [75, 80]) + latch_lines("ss_cold", [60, 70, 50, 55])
+    path = write(config, "values.csv", HEADER + "\n".join(lines) + "\n")
+    output = config / "crossings.md"
+    status = corners.main(["crossings", str(crossing_config(config)), str(path), "--rows", "latch,az_stability", "-o", str(output)])
+    assert status == 1
+    assert "| az_stability | >= 60 deg | no value | 75 |" in output.read_text()
+    assert "1 crossings have no value: az_stability at ss_cold 1.62 V 0 C" in capsys.readouterr().err
 
 
 def test_command_line_fails_on_missing_file(config, capsys):

@@ -219,8 +219,16 @@ def mismatch(config, paths, corner_names, mean_row, sigma_row, samples, root=Pat
     return "\n".join(lines) + "\n"
 
 
+def crossing_name(corner, vdd, temp):
+    passives = corner.get("res", "typical")
+    return f"{corner['process']}, {temp:g} C, {vdd:g} V, res and cap {passives}"
+
+
 def crossings(config, paths, row_names, root=Path(".")):
-    """Worst value of each row at each crossing of corner, supply and temperature, and whether it held."""
+    """Worst value of each row at each crossing of corner, supply and temperature, and whether it held.
+
+    Returns two tables, one line per row and crossing and one line per row with a column per crossing,
+    and the cells of the second that have no value."""
     corners, rows = read_config(config, root)
     for name in row_names:
         if name not in rows:
@@ -232,23 +240,61 @@ def crossings(config, paths, row_names, root=Path(".")):
         parameters = entry["parameters"]
         key = (entry["row"], entry["corner"], parameters["vdd"], parameters["temp"])
         found.setdefault(key, []).append(entry["value"])
+
+    # one line per row and crossing
     lines = ["| row | corner | process | res, cap | vdd (V) | temp (C) | worst | limit | result |", "|---|---|---|---|---|---|---|---|---|"]
+    labels = {}
     for name in row_names:
         keys = sorted(key for key in found if key[0] == name)
         if not keys:
             raise CornersError(f"row {name} has no value")
         row = rows[name]
-        low, high = limits(row)
-        limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
-        limit = (f">= {low:g}" if high is None else f"<= {high:g}" if low is None else limit) + f" {row.get('unit', '')}".rstrip()
+        labels[name] = limit_text(row)
         for key in keys:
             _, corner, vdd, temp = key
             value = worst(row, found[key])
             passives = corners[corner].get("res", "typical")
             result = "held" if held(row, value) else "missed"
+            if len(found[key]) != conditions(row):
+                result = f"{len(found[key])} of {conditions(row)} values"
             lines.append(f"| {name} | {corner} | {corners[corner]['process']} | {passives} | {vdd:g} | {temp:g} "
-                         f"| {number(value)} | {limit} | {result} |")
-    return "\n".join(lines) + "\n"
+                         f"| {number(value)} | {labels[name]} | {result} |")
+
+    # one line per row, a column per crossing
+    points = sorted({key[1:] for key in found}, key=lambda point: (corners[point[0]]["process"], point[0], point[1], point[2]))
+    missing = []
+    lines += ["", "| row | limit | " + " | ".join(crossing_name(corners[corner], vdd, temp) for corner, vdd, temp in points) + " |",
+              "|---|---|" + "---|" * len(points)]
+    for name in row_names:
+        cells = []
+        for corner, vdd, temp in points:
+            values = found.get((name, corner, vdd, temp), [])
+            if len(values) != conditions(rows[name]):
+                missing.append(f"{name} at {corner} {vdd:g} V {temp:g} C")
+            if not values:
+                cells.append("no value")
+                continue
+            value = worst(rows[name], values)
+            marks = [] if held(rows[name], value) else ["missed"]
+            if len(values) != conditions(rows[name]):
+                marks.append(f"{len(values)} of {conditions(rows[name])} values")
+            cells.append(number(value) + (f" ({', '.join(marks)})" if marks else ""))
+        lines.append(f"| {name} | {labels[name]} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n", missing
+
+
+def conditions(row):
+    """Number of runs that a row takes at one corner: every combination of its at table."""
+    count = 1
+    for value in row.get("at", {}).values():
+        count *= len(value) if isinstance(value, list) else 1
+    return count
+
+
+def limit_text(row):
+    low, high = limits(row)
+    limit = f">= {low:g}" if high is None else f"<= {high:g}" if low is None else f"{low:g} to {high:g}"
+    return (limit + f" {row.get('unit', '')}").rstrip()
 
 
 def floats(text):
@@ -287,6 +333,7 @@ def main(argv=None):
         command.add_argument("-o", "--output", help="write here as well as to standard output")
     arguments = parser.parse_args(argv)
 
+    missing = []
     try:
         if arguments.command == "sweep":
             text = sweep(arguments.config, arguments.values, arguments.corners.split(","), arguments.vdd, arguments.temp, arguments.row)
@@ -294,7 +341,7 @@ def main(argv=None):
             text = mismatch(arguments.config, arguments.values, arguments.corners.split(","),
                             arguments.mean_row, arguments.sigma_row, arguments.samples)
         else:
-            text = crossings(arguments.config, arguments.values, arguments.rows.split(","))
+            text, missing = crossings(arguments.config, arguments.values, arguments.rows.split(","))
     except CornersError as error:
         print(f"corners: {error}", file=sys.stderr)
         return 1
@@ -303,6 +350,9 @@ def main(argv=None):
         Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.output).write_text(text)
         print(f"corners: wrote {arguments.output}", file=sys.stderr)
+    if missing:
+        print(f"corners: {len(missing)} crossings have no value: {', '.join(missing)}", file=sys.stderr)
+        return 1
     return 0
 
 
