@@ -67,13 +67,13 @@ column-corners: views
 	  --rows column_function -o build/column_corners/column_corners.md
 	grep -HE '^(vss_bounce|vdd_drop)_' build/column_corners/runs/spec/column/*/run.log
 
-# Victim case at reltol 1e-4, tt in fast mode
+# Victim case at reltol 1e-4 and chgtol 1e-16, tt in fast mode
 # The copy names its includes from the project's root, because it is read from build/.
 victim-fine: views
 	@mkdir -p $(VICTIM_FINE)
-	sed -e 's/ reltol=1e-3 / reltol=1e-4 /' -e 's#^\.include \([a-z_]*\.inc\)#.include $(CURDIR)/bench/\1#' \
+	sed -e 's/ reltol=1e-3 / reltol=1e-4 /' -e 's/ chgtol=1e-15 / chgtol=1e-16 /' -e 's#^\.include \([a-z_]*\.inc\)#.include $(CURDIR)/bench/\1#' \
 	  -e 's#^\.include \.\./#.include $(CURDIR)/#' bench/column_victim.sp > $(VICTIM_FINE)/column_victim_fine.sp
-	grep -q '^\.option .* reltol=1e-4 ' $(VICTIM_FINE)/column_victim_fine.sp
+	grep -q '^\.option .* reltol=1e-4 .* chgtol=1e-16 ' $(VICTIM_FINE)/column_victim_fine.sp
 	printf 'include = "$(CORNERS_CONFIG)"\n\n[[bench]]\nname = "column_victim_fine"\ndeck = "$(VICTIM_FINE)/column_victim_fine.sp"\n' \
 	  > $(VICTIM_FINE)/victim_fine.toml
 	signoff sim $(VICTIM_FINE)/victim_fine.toml column_victim_fine --corner tt --at fast=1 -j 1 \
