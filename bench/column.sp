@@ -317,8 +317,9 @@ while pixel < 23
 end
 echo "sel_gap_ns = $&sel_gap_ns"
 
-* far pixel's rails against the column end, over the deciding read's decision
-* (rst rising to thr rising) and over its readout (sel of pixel 0 rising to the end)
+* far pixel's rails against the column end, over the deciding read from rst
+* rising to thr rising (reset, decision, latch and hold) and over its readout
+* (sel of pixel 0 rising to the end)
 let t_reset = -1
 let t_threshold = -1
 let t_select = -1
