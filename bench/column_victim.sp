@@ -18,9 +18,9 @@
 .param aggressor_fc=50
 * The solver runs at the column bench's tolerances. With abstol 1e-14 and
 * chgtol 1e-18, as in the single-pixel decks, one transient of the column ran for
-* more than 18 minutes. The shift at these tolerances is the solver's error (at tt
-* in fast mode 0.00012 fC with chgtol 1e-15 and 0.00063 fC with 1e-16), and
-* make victim-fine runs the deck at reltol 1e-4.
+* more than 18 minutes. The shift at these tolerances is the solver's error: at tt
+* in fast mode it reads 0.00012 fC here, 0.00063 fC with chgtol 1e-16 and
+* 0.000013 fC at reltol 1e-4 with chgtol 1e-16 (make victim-fine).
 .option klu gmin=1e-15 reltol=1e-3 abstol=1e-12 chgtol=1e-15 method=gear
 
 * phases from the sequencer's own edges: the set-up read with its readout and
