@@ -7,8 +7,8 @@ stated in the project's words, with the change it led to and the row or run
 that now covers it. A finding whose part is not built yet is pending, and the
 reason is given. Every row named here is in ``signoff/frontend.toml`` or its
 included limits, and ``signoff/pending`` lists what is still open.
-Severities of R1 to R28 are the review's own, and S1 and S2 are graded by the
-case that each describes.
+Severities of R1 to R28 are the review's own, and S1, S2 and P1 are graded by
+the case that each describes.
 
 First review
 ------------
@@ -379,3 +379,22 @@ by the rows named here once it lands.
      - Not met yet. A clean-clone CI run took 2599 s on 2026-12-23 with the
        column (README, Tools and commands), and the overrun stands in
        ``signoff/pending``.
+
+Phase-line drive
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 32 27 27
+
+   * - id
+     - severity
+     - finding
+     - change
+     - covered by
+   * - P1
+     - high
+     - Phase drivers stronger than buf_2 lower the threshold; buf_8 on az_n,
+       rising before az falls, takes it below 0.15 fC (ff_hot, fast).
+     - One buf_2 per phase line, az and az_n matched (README, datasheet).
+     - Transient rows run on buf_2.

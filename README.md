@@ -239,7 +239,7 @@ A column is 24 pixels on one set of phase lines and one shared readout line, col
 | column_line | SPICE | 600 um of metal 2 as 24 pi segments of 22.5 Ohm and 2.5 fF, one tap per pixel |
 | fe_column | SPICE | 24 fe_pixel, a column_line for col, vref1, vref2 and each phase line, one RC sel line from the column end to each pixel, and fe_colend |
 
-fe_column has the ports vdd, vss (the pixels' supply), vdd_periphery (fe_colend's), in0 to in23, vref1, vref2, the phase lines of fe_pixel, sel0 to sel23, park, col and col_bit. The periphery drives its lines at the column end: each phase line from a buffer at least as strong as sky130_fd_sc_hd__buf_2, each sel line and park from at least a buf_1, and vref1 and vref2 from sources of at most 1 kOhm with 10 pF of decoupling at the column end. col_bit drives one standard-cell input. The pixel's driver overrides the keeper by 6.0 at tt, 5.2 at ss_cold and 6.9 at ff_hot (readout bench, keeper_ratio, schematic of fe_readout and fe_colend, clean-clone CI run of 2026-12-23), and col reaches its rail within half a clock.
+fe_column has the ports vdd, vss (the pixels' supply), vdd_periphery (fe_colend's), in0 to in23, vref1, vref2, the phase lines of fe_pixel, sel0 to sel23, park, col and col_bit. The periphery drives its lines at the column end: each phase line from one sky130_fd_sc_hd__buf_2, with az and az_n on matched drivers and lines, each sel line and park from at least a buf_1, and vref1 and vref2 from sources of at most 1 kOhm with 10 pF of decoupling at the column end. A stronger driver on a phase line lowers the threshold: a buf_8 on az_n takes it below the 0.15 fC floor at ff_hot in fast mode, because az_n then rises before az has fallen and the auto-zero switch's dummies no longer take its released channel charge (design review, Phase-line drive). Every bench that switches the phase lines drives each through one buf_2, and none runs a stronger driver. col_bit drives one standard-cell input. The pixel's driver overrides the keeper by 6.0 at tt, 5.2 at ss_cold and 6.9 at ff_hot (readout bench, keeper_ratio, schematic of fe_readout and fe_colend, clean-clone CI run of 2026-12-23), and col reaches its rail within half a clock.
 
 The column bench reads every bit of the pattern right at every CI corner in both modes (column_function 0 at tt, ss_cold and ff_hot, fast and slow). col reached 100% of its swing at every sample, and the smallest gap between one pixel's sel falling and the next one's rising is 124.3 ns at ss_cold, 124.4 ns at tt and 124.5 ns at ff_hot, at the pixels. An empty pixel's threshold moves by at most 0.0020 fC between its neighbours and the last pixel at 50 fC and at none (column_victim, ff_hot, fast, referred through the large-signal ratio of its disc_in and in steps, which overstates it), against 0.01 fC. These figures come from `signoff sim` of the column and column_victim benches at the three CI corners and both modes on 2026-12-23 (extracted core, schematics of fe_bias, fe_readout and fe_colend), and the results table above gives the CI run's. One run takes 5.5 to 7 minutes on one thread with eight runs on the machine.
 
