@@ -6,7 +6,7 @@ A read copies the input node through a dynamic NMOS source follower onto a 10 fF
 
 Every figure in this datasheet names the run that made it and its view: the extracted core (fe_core from its layout, capacitance only, inside the whole pixel with the schematics of fe_bias and fe_readout, and fe_colend at the column end), the drawn layout, the sequencer RTL or the model.
 
-The generated tables and curves of this datasheet (Modes, Electrical characteristics, the curves of threshold, power, the read and the column) come from runs made before fe_readout was in the pixel, and the README's Results table gives the current run's figures, among them power_fast 10.56 nW and power_slow 4.874 nW at tt.
+The generated tables and curves of this datasheet (Modes, Electrical characteristics, the curves of threshold, power, the read and the column) come from runs made before fe_readout was in the pixel, and the README's Results table gives the figures of the clean-clone CI run of 2026-12-23 with fe_readout, among them power_fast 10.56 nW and power_slow 4.874 nW at tt (extracted core).
 
 ## Block diagram
 
@@ -110,7 +110,7 @@ To drive a matrix:
 - speed is registered when the read starts. A change during a read applies to the next one.
 - Lower frame_start after the last clock of each window. A read that loses its clock part-way is ended when frame_start falls: bias and fol fall at once without a clock, and the next rise of frame_start starts a fresh read. A frame_start held high over a second window starts no read there.
 - Use the bits only while valid is high. The first read after rst_n, and the read after one that stopped before its thr pulse, are set-up reads, and their bit is not valid.
-- Drive each phase line from one sky130_fd_sc_hd__buf_2 at the column end, with az and az_n on matched drivers and lines, each sel line and park from at least a buf_1, and vref1 and vref2 through at most 1 kOhm with 10 pF of decoupling at the column end. A stronger driver on a phase line lowers the threshold, and a buf_8 on az_n takes it below the 0.15 fC floor at ff_hot in fast mode.
+- Drive each phase line from one sky130_fd_sc_hd__buf_2 at the column end, with az and az_n on matched drivers and lines, each sel line and park from at least a buf_1, and vref1 and vref2 through at most 1 kOhm with 10 pF of decoupling at the column end. A stronger driver on a phase line lowers the threshold, and a buf_8 on az_n takes it below the 0.15 fC floor at ff_hot in fast mode (a finding of the design review; no run of this datasheet uses a stronger driver).
 - Hold vref1 at 0.80 V and vref2 at vref1 + 64.6 mV. The threshold moves by about 0.007 fC for each mV of dvref (threshold bench at tt in fast mode with dvref of 64 and 66 mV, extracted core).
 
 ## Modes
